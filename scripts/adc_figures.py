@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""DC figures of the whole-converter testbench from its waveforms.
+
+Every valid strobe carries one code. Its input is the differential input at
+the last fall of track before the strobe, which is when that conversion
+sampled. The first four codes are at 100 kS/s and the last two at 25 kS/s.
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
+
+BITS = [f"dout{bit}" for bit in range(10)]
+COLUMNS = ["vin", "track", "valid", "ovr"] + BITS + ["idd"]
+FAST, SLOW = 4, 2
+VREF = 0.6
+LSB = 2 * VREF / 1024
+
+
+def ideal_code(vin):
+    """round(512 + Vin/LSB), halves rounding up, clamped to the code range."""
+    return min(1023, max(0, math.floor(512 + vin / LSB + 0.5)))
+
+
+def conversions(waves, vdd):
+    """(input, code, ovr, strobe time) for every valid strobe."""
+    half = vdd / 2
+    strobes = edges(waves["valid"], half, rising=True)
+    falls = edges(waves["valid"], half, rising=False)
+    samples = edges(waves["track"], half, rising=False)
+    found = []
+    for strobe in strobes:
+        ends = [time for time in falls if time > strobe]
+        if not ends:
+            raise WaveformError(f"the valid strobe at {strobe:.4e} s never ends")
+        middle = (strobe + ends[0]) / 2
+        before = [time for time in samples if time < strobe]
+        if not before:
+            raise WaveformError(f"the valid strobe at {strobe:.4e} s has no sampling instant before it")
+        code = sum(1 << bit for bit, name in enumerate(BITS) if value_at(waves[name], middle) > half)
+        found.append((value_at(waves["vin"], before[-1]), code, value_at(waves["ovr"], middle) > half, strobe))
+    return found
+
+
+def mean_current(wave, start, stop):
+    """Average of a current over [start, stop] by the trapezoid rule."""
+    times, values = wave
+    if not times[0] <= start < stop <= times[-1]:
+        raise WaveformError(f"the current window {start:.4e} to {stop:.4e} s lies outside the run")
+    points = [(start, value_at(wave, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(wave, stop)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def figures(found, current):
+    """Every figure of the adc bench, from the six conversions and the supply current."""
+    if len(found) != FAST + SLOW:
+        raise WaveformError(f"{len(found)} valid codes, expected {FAST + SLOW}")
+    inputs = [vin for vin, _, _, _ in found]
+    codes = [code for _, code, _, _ in found]
+    low, high = 0, FAST - 1
+    if not inputs[low] < 0 < inputs[high]:
+        raise WaveformError("the end inputs at 100 kS/s do not straddle zero")
+    slope = (codes[high] - codes[low]) / (inputs[high] - inputs[low])
+    line = [codes[low] + slope * (vin - inputs[low]) for vin in inputs]
+    result = {
+        "code_err_lsb": max(abs(code - ideal_code(vin)) for vin, code in zip(inputs, codes)),
+        "line_err_lsb": max(abs(code - fit) for code, fit in zip(codes, line)),
+        "offset_lsb": codes[low] + slope * (0 - inputs[low]) - 512,
+        "gain_err_pct": (slope * LSB - 1) * 100,
+        "ovr_count": sum(flag for _, _, flag, _ in found),
+    }
+    strobes = [time for _, _, _, time in found]
+    # one whole conversion at each speed, strobe to strobe
+    result["idd_ma"] = mean_current(current, strobes[1], strobes[2]) * 1e3
+    result["idd_slow_ma"] = mean_current(current, strobes[FAST], strobes[FAST + 1]) * 1e3
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("adc_figures: SIGNOFF_VDD is not set to a number")
+    try:
+        waves = read_wrdata(os.path.join(folder, "adc.dat"), COLUMNS)
+        found = conversions(waves, vdd)
+        result = figures(found, waves["idd"])
+    except WaveformError as error:
+        sys.exit(f"adc_figures: {error}")
+    for index, (vin, code, _, _) in enumerate(found, 1):
+        print(f"vin{index}_mv = {vin * 1e3:.3f}")
+        print(f"code{index} = {code}")
+        print(f"ideal{index} = {ideal_code(vin)}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(HERE, "..", "scripts", "stage_figures.py")
+CASES = os.path.join(HERE, "cases")
+
+
+def run(tmp_path, case=None, text=None, vdd="1.8"):
+    if case:
+        (tmp_path / "stage.dat").write_text(open(os.path.join(CASES, case)).read())
+    elif text is not None:
+        (tmp_path / "stage.dat").write_text(text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=vdd)
+    done = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+@pytest.mark.parametrize("case", ["stage_worst_plus.dat", "stage_worst_minus.dat"])
+def test_worst_digit_in_either_order(tmp_path, case):
+    code, figures, _ = run(tmp_path, case)
+    assert code == 0
+    assert figures["gain_err_pct"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["raw_gain_err_pct"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_slope_of_each_digit(tmp_path):
+    code, figures, _ = run(tmp_path, "stage_worst_plus.dat")
+    assert code == 0
+    assert figures["gain_dp1"] == pytest.approx(2.006, abs=1e-6)
+    assert figures["gain_d0"] == pytest.approx(1.999, abs=1e-6)
+    assert figures["gain_dm1"] == pytest.approx(2.002, abs=1e-6)
+    assert figures["raw_gain_dp1"] == pytest.approx(1.98, abs=1e-6)
+
+
+def test_missing_trial_fails(tmp_path):
+    code, figures, error = run(tmp_path, "stage_five_trials.dat")
+    assert code != 0 and "gain_err_pct" not in figures
+    assert "digit -1 has 1 trials" in error
+
+
+def test_missing_file_fails(tmp_path):
+    code, figures, error = run(tmp_path)
+    assert code != 0 and not figures
+    assert "cannot read" in error
+
+
+def test_garbled_file_fails(tmp_path):
+    code, figures, _ = run(tmp_path, text="0 1 2 3\nnot numbers at all\n")
+    assert code != 0 and not figures
+
+
+def test_missing_supply_fails(tmp_path):
+    code, figures, _ = run(tmp_path, "stage_worst_plus.dat", vdd="")
+    assert code != 0 and not figures
