@@ -1,11 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota cmfb mdac_sw avg_sw sampler comparator refladder bias clkdrv
-SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
-NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists clean
+.PHONY: all netlists convert check test clean
 
-all: netlists
+all: netlists rtl
+
+include rtl/rtl.mk
 
 netlists: $(NETLISTS)
 
@@ -15,6 +17,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+benches/stage_controls.inc: scripts/stage_controls.py
+	python3 $< > $@
+
+# whole converter at the typical corner, six DC inputs
+convert: netlists rtl
+	signoff sim signoff/midca.toml adc --corner tt
+
+test: rtl
+	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory rtl-test
+
+# signoff FAIL fails the check, OPEN does not; the open items are printed either way
+check: netlists rtl test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
 
 clean:
 	rm -rf build

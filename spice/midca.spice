@@ -1,18 +1,33 @@
-* MIDCA top level: analog core, sequencer in d_cosim, drivers
+* MIDCA top level: analog core, sequencer in d_cosim, switch drivers
 
 .subckt midca vdd vss vinp vinn vrefp vrefn vcm clk rst_n speed
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ovr track
 
 * SEQUENCER
-* The bridges' thresholds follow the supply, because vdd moves with the corner.
-abridge_in [clk rst_n speed hi lo] [d_clk d_rst_n d_speed d_hi d_lo] bridge_in
-.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p
-aseq [d_clk d_rst_n d_speed d_hi d_lo]
-+ [d_trk d_rst2 d_smp2 d_fb4 d_c3l d_c3s d_rst1 d_smp1 d_fbc1 d_fbc2 d_c1a_up d_c1a_dn d_c1b_up d_c1b_dn d_c2a_up d_c2a_dn d_c2b_up d_c2b_dn d_phi_a d_phi_b d_latch d_init d_slow d_track d_valid d_ovr d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout8 d_dout9] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/midca_seq_cosim"]
-abridge_out [d_trk d_rst2 d_smp2 d_fb4 d_c3l d_c3s d_rst1 d_smp1 d_fbc1 d_fbc2 d_c1a_up d_c1a_dn d_c1b_up d_c1b_dn d_c2a_up d_c2a_dn d_c2b_up d_c2b_dn d_phi_a d_phi_b d_latch d_init d_slow d_track d_valid d_ovr d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout8 d_dout9]
-+ [s_trk s_rst2 s_smp2 s_fb4 s_c3l s_c3s s_rst1 s_smp1 s_fbc1 s_fbc2 s_c1a_up s_c1a_dn s_c1b_up s_c1b_dn s_c2a_up s_c2a_dn s_c2b_up s_c2b_dn s_phi_a s_phi_b s_latch s_init s_slow track valid ovr dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+* Equal bridge thresholds: a clk edge through an unknown level would give
+* the logic a second posedge. The d_cosim shim lists the top bit first.
+abridge_in [lo hi speed rst_n clk] [lo_d hi_d speed_d rst_n_d clk_d] midca_to_logic
+aseq [lo_d hi_d speed_d rst_n_d clk_d]
++ [
++ dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d
++ dout0_d ovr_d valid_d track_d slow_d init_d latch_d phi_b_d phi_a_d
++ c2b_dn_d c2b_up_d c2a_dn_d c2a_up_d c1b_dn_d c1b_up_d c1a_dn_d c1a_up_d fbc2_d
++ fbc1_d smp1_d rst1_d c3s_d c3l_d fb4_d smp2_d rst2_d trk_d
++ ] midca_logic
+abridge_out [
++ dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d
++ dout0_d ovr_d valid_d track_d slow_d init_d latch_d phi_b_d phi_a_d
++ c2b_dn_d c2b_up_d c2a_dn_d c2a_up_d c1b_dn_d c1b_up_d c1a_dn_d c1a_up_d fbc2_d
++ fbc1_d smp1_d rst1_d c3s_d c3l_d fb4_d smp2_d rst2_d trk_d
++ ] [
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1
++ dout0 ovr valid track s_slow s_init s_latch s_phi_b s_phi_a
++ s_c2b_dn s_c2b_up s_c2a_dn s_c2a_up s_c1b_dn s_c1b_up s_c1a_dn s_c1a_up s_fbc2
++ s_fbc1 s_smp1 s_rst1 s_c3s s_c3l s_fb4 s_smp2 s_rst2 s_trk
++ ] midca_to_analog
+.model midca_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/midca_seq_cosim.vvp"]
+.model midca_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model midca_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * SWITCH DRIVERS
 xdrv_trk vdd vss s_trk trk trk_b clkdrv
@@ -39,7 +54,7 @@ xdrv_latch vdd vss s_latch latch latch_b clkdrv
 xdrv_init vdd vss s_init init init_b clkdrv
 xdrv_slow vdd vss s_slow slow slow_b clkdrv
 
-* BIAS AND REFERENCE TAPS
+* BIAS AND THRESHOLD TAPS
 xbias vdd vss slow ib_amp1 ib_amp2 ib_hi ib_lo vbcm bias
 xladder vdd vss vrefp vrefn tap_hi tap_lo refladder
 
@@ -55,7 +70,7 @@ xavg vdd vss vcm vbcm ib_amp2 v1_p v1_n res_p res_n c4p c4n
 + phi_a phi_a_b phi_b phi_b_b avg
 
 * COMPARATORS
-* lo compares against the swapped taps, so its threshold is -Vref/4
+* lo sees the taps swapped, so its threshold is -Vref/4
 xhi vdd vss res_p res_n tap_hi tap_lo latch hi hi_b ib_hi comparator
 xlo vdd vss res_p res_n tap_lo tap_hi latch lo lo_b ib_lo comparator
 .ends midca

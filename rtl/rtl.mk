@@ -1,0 +1,33 @@
+RTL_BUILD   := build/rtl
+RTL_SOURCES := rtl/midca_seq.sv
+RTL_BENCHES := midca_seq_tb midca_seq_reset_tb
+IVERILOG    := iverilog -g2012 -Wall -Wno-timescale
+
+.PHONY: rtl rtl-test
+
+rtl: $(RTL_BUILD)/midca_seq_cosim.vvp
+
+# d_cosim lowercases its arguments, so every path here stays lowercase.
+$(RTL_BUILD)/midca_seq_cosim.vvp: rtl/midca_seq_cosim.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s midca_seq_cosim -o $@ $^
+
+$(RTL_BUILD)/%_tb.vvp: rtl/tb/%_tb.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s $*_tb -o $@ $^
+
+# A bench passes only if vvp exits cleanly and its last count shows no failure.
+rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
+	@status=0; \
+	for bench in $(RTL_BENCHES); do \
+	  timeout 600 vvp -n $(RTL_BUILD)/$$bench.vvp > $(RTL_BUILD)/$$bench.log 2>&1; \
+	  code=$$?; \
+	  tail -n 3 $(RTL_BUILD)/$$bench.log; \
+	  last=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' $(RTL_BUILD)/$$bench.log | tail -n 1); \
+	  if [ $$code -ne 0 ] || ! echo "$$last" | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'; then \
+	    echo "$$bench: FAILED"; status=1; \
+	  else \
+	    echo "$$bench: passed"; \
+	  fi; \
+	done; \
+	exit $$status
