@@ -62,12 +62,15 @@ clv valid 0 10f
 clo ovr 0 10f
 clt track 0 10f
 
-.options reltol=1e-4 method=gear
-.tran 1n 172.5u
+* A 40 ns step limit: the clk edges are breakpoints of their own, so none is missed.
+.options method=gear
+.tran 1n 172.5u 0 40n
 
 .control
 save v(vinp) v(vinn) v(track) v(valid) v(ovr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) i(vdd)
 run
-wrdata adc.dat v(vinp)-v(vinn) v(track) v(valid) v(ovr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) -i(vdd)
+let vin = v(vinp) - v(vinn)
+let idd = -i(vdd)
+wrdata adc.dat vin v(track) v(valid) v(ovr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) idd
 .endc
 .end

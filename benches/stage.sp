@@ -17,13 +17,15 @@ cdecn vrefn 0 100p
 cdecm vcm 0 100p
 
 * INPUT
-* Two held inputs inside each digit's range: +1, +1, 0, 0, -1, -1.
-vinp_src inp_src 0 pwl(0 {vcm+0.125} 3.125e-06 {vcm+0.125} 3.126e-06 {vcm+0.225}
-+ 5.0e-06 {vcm+0.225} 5.001e-06 {vcm-0.05} 6.875e-06 {vcm-0.05} 6.876e-06 {vcm+0.05}
-+ 8.75e-06 {vcm+0.05} 8.751e-06 {vcm-0.225} 1.0625e-05 {vcm-0.225} 1.0626e-05 {vcm-0.125})
-vinn_src inn_src 0 pwl(0 {vcm-0.125} 3.125e-06 {vcm-0.125} 3.126e-06 {vcm-0.225}
-+ 5.0e-06 {vcm-0.225} 5.001e-06 {vcm+0.05} 6.875e-06 {vcm+0.05} 6.876e-06 {vcm-0.05}
-+ 8.75e-06 {vcm-0.05} 8.751e-06 {vcm+0.225} 1.0625e-05 {vcm+0.225} 1.0626e-05 {vcm+0.125})
+* Two held inputs inside each digit's range, near its ends: +1, +1, 0, 0, -1, -1.
+vinp_src inp_src 0 pwl(0 {vcm+0.085} 3.125e-06 {vcm+0.085} 3.126e-06 {vcm+0.29}
++ 5e-06 {vcm+0.29} 5.001e-06 {vcm-0.07} 6.875e-06 {vcm-0.07}
++ 6.876e-06 {vcm+0.07} 8.75e-06 {vcm+0.07} 8.751e-06 {vcm-0.29}
++ 1.0625e-05 {vcm-0.29} 1.0626e-05 {vcm-0.085})
+vinn_src inn_src 0 pwl(0 {vcm-0.085} 3.125e-06 {vcm-0.085} 3.126e-06 {vcm-0.29}
++ 5e-06 {vcm-0.29} 5.001e-06 {vcm+0.07} 6.875e-06 {vcm+0.07}
++ 6.876e-06 {vcm-0.07} 8.75e-06 {vcm-0.07} 8.751e-06 {vcm+0.29}
++ 1.0625e-05 {vcm+0.29} 1.0626e-05 {vcm+0.085})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
@@ -53,8 +55,9 @@ xd_c2b_up vdd 0 s_c2b_up c2b_up c2b_up_b clkdrv
 xd_c2b_dn vdd 0 s_c2b_dn c2b_dn c2b_dn_b clkdrv
 xd_phi_a vdd 0 s_phi_a phi_a phi_a_b clkdrv
 xd_phi_b vdd 0 s_phi_b phi_b phi_b_b clkdrv
-vinit init 0 0
-vinit_b init_b 0 {vdd}
+* init as the sequencer drives it in reset, so the OTAs start from vcm
+vinit s_init 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
+xd_init vdd 0 s_init init init_b clkdrv
 
 * CELL
 xsampler vdd 0 vinp vinn c4p c4n trk trk_b sampler
@@ -73,8 +76,8 @@ xladder vdd 0 vrefp vrefn tap_hi tap_lo refladder
 xhi vdd 0 res_p res_n tap_hi tap_lo latch hi hi_b ib_hi comparator
 xlo vdd 0 res_p res_n tap_lo tap_hi latch lo lo_b ib_lo comparator
 
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
-.tran 0.2n 12.5u
+.options reltol=1e-4 method=gear
+.tran 0.2n 12.55u 0 10n
 
 .control
 save v(vinp) v(vinn) v(res_p) v(res_n) v(v1_p) v(v1_n) v(trk) v(smp1) v(fbc2) v(c1a_dn) v(c1b_up)

@@ -28,7 +28,7 @@ vc4s c4s 0 {level+0.001}
 .control
 let worst_rst = 0
 let worst_sampler = 0
-foreach point 0.9 0.6 1.2
+foreach point 0.9 0.6 0.65 0.7 0.75 0.8 0.85 0.95 1.0 1.05 1.1 1.15 1.2
   alterparam level = $point
   reset
   op
@@ -40,11 +40,11 @@ foreach point 0.9 0.6 1.2
     echo r_rst2_mid_ohm = $&rst2
     echo r_sampler_mid_ohm = $&sampler
     let worst_rst = rst1
-    if rst2 > rst1
+    if rst2 gt rst1
       let worst_rst = rst2
     end
   end
-  if sampler > worst_sampler
+  if sampler gt worst_sampler
     let worst_sampler = sampler
   end
 end

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second reading of the plan added the cases D1
-to D4, and D5 records a change we made to the switch plan. Each row names the
+to D4, and D5 records a change we made to the switch plan. The changed plan
+(D2 to D5, the bias currents, the CMFB clocking and the sequencer's timing)
+was reviewed again by a reviewer who had only the specification and the
+changed plan, which gave E1 to E4. Each row names the
 failing case, its severity, the fix, and the test or run that covers it.
 Status says whether that test or run exists and passes today.
 
@@ -128,3 +131,45 @@ Status says whether that test or run exists and passes today.
        sampler.
      - switch resistance run at ss_cold
      - see below
+   * - E1
+     - At ss_cold the 792 ohm reset switch and the 1.65 pF summing node put
+       a feedback pole at about 123 MHz, four times the loop's crossover.
+       A two-stage macromodel set to 60 degrees at tt drops to 51 to 56
+       degrees in unity-gain reset, against the 55 degree rows.
+     - moderate
+     - Phase margin is measured in the reset configurations with the real
+       switch cells at ss_cold. The reset switches are widened if the loop
+       bench shows the loss.
+     - loop bench, ``pm_amp1_sample_deg`` and ``pm_amp2_sample_deg`` at
+       ss_cold, both settings
+     - see below
+   * - E2
+     - The whole-converter run spent about 60 time points in every clk
+       period and took 18.7 s for each simulated microsecond, about 54
+       minutes a corner against a 10 minute budget.
+     - serious
+     - The transient's step limit defaulted to its 1 ns print step. It is now
+       40 ns, and the clk edges remain breakpoints, so no edge is missed. The
+       deck keeps ngspice's default tolerances.
+     - adc bench run times, recorded in the README
+     - see below
+   * - E3
+     - While rst_n is low phi_a is held high, so the CMFB's sense caps are
+       never refreshed. After power-up they can hold the outputs, and
+       through the resets the summing nodes, near vbcm (0.68 to 0.77 V)
+       instead of vcm, and the small init switches cannot override an OTA.
+     - moderate
+     - Not fixed yet. The discarded first conversion gives the CMFB 16
+       refresh periods. The power-up run with the sense caps charged to
+       0 V and +/-0.5 V must show the first valid code.
+     - power-up run (not built yet)
+     - open
+   * - E4
+     - The six held inputs of the stage bench kept the residue within
+       +/-0.3 V, half the range that the loop uses, so an OTA that loses
+       gain near its swing limit still passed.
+     - minor
+     - The held inputs are now +0.17/+0.58, -0.14/+0.14 and -0.58/-0.17 V,
+       which reach a residue of +/-0.56 V.
+     - stage bench
+     - fixed

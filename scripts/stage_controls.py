@@ -55,7 +55,7 @@ def intervals(phases_closed, early, start_phase, count):
         if not closed:
             continue
         begin = (start_phase + index) * PHASE_CLK
-        previous = index > 0 and phases_closed(index - 1)[1] and name != "t0"
+        previous = index > 0 and phases_closed(index - 1)[1] and phases_closed(index - 1)[0] != "q1"
         following = index + 1 < count and phases_closed(index + 1)[1] and name != "q1"
         on = begin if previous else begin + 1
         off = begin + PHASE_CLK - (1 if early else 0) if not following else begin + PHASE_CLK

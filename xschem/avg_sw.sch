@@ -76,7 +76,7 @@ C {lab_pin.sym} -20 220 0 1 {name=l12 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 250 0 0 {name=l13 sig_type=std_logic lab=op}
 C {lab_pin.sym} 20 220 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 220 0 0 {name=minitpp
-W=1
+W=8
 L=0.35
 nf=1
 mult=1
@@ -94,7 +94,7 @@ C {lab_pin.sym} 400 220 0 1 {name=l16 sig_type=std_logic lab=init_b}
 C {lab_pin.sym} 440 190 0 0 {name=l17 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 440 220 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 220 0 0 {name=minitpn
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1240 880 0 1 {name=l66 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1280 910 0 0 {name=l67 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1280 880 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=minitnp
-W=1
+W=8
 L=0.35
 nf=1
 mult=1
@@ -322,7 +322,7 @@ C {lab_pin.sym} -20 1100 0 1 {name=l70 sig_type=std_logic lab=init_b}
 C {lab_pin.sym} 20 1070 0 0 {name=l71 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 1100 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1100 0 0 {name=minitnn
-W=1
+W=4
 L=0.15
 nf=1
 mult=1

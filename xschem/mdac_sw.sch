@@ -92,7 +92,7 @@ C {lab_pin.sym} 400 220 0 1 {name=l14 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 440 250 0 0 {name=l15 sig_type=std_logic lab=op}
 C {lab_pin.sym} 440 220 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 220 0 0 {name=minitpp
-W=1
+W=8
 L=0.35
 nf=1
 mult=1
@@ -109,9 +109,9 @@ C {lab_pin.sym} 860 250 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 820 220 0 1 {name=l18 sig_type=std_logic lab=init_b}
 C {lab_pin.sym} 860 190 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 860 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {summing node to vcm in reset, slow is fine} 900 260 0 0 0.2 0.2 {}
+T {summing node to vcm in reset, strong enough to lift a latched OTA} 900 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=minitpn
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -466,7 +466,7 @@ C {lab_pin.sym} 400 1540 0 1 {name=l102 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 440 1570 0 0 {name=l103 sig_type=std_logic lab=on}
 C {lab_pin.sym} 440 1540 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1540 0 0 {name=minitnp
-W=1
+W=8
 L=0.35
 nf=1
 mult=1
@@ -484,7 +484,7 @@ C {lab_pin.sym} 820 1540 0 1 {name=l106 sig_type=std_logic lab=init_b}
 C {lab_pin.sym} 860 1510 0 0 {name=l107 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 860 1540 0 0 {name=l108 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1540 0 0 {name=minitnn
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
