@@ -18,14 +18,14 @@ cdecm vcm 0 100p
 
 * INPUT
 * Two held inputs inside each digit's range, near its ends: +1, +1, 0, 0, -1, -1.
-vinp_src inp_src 0 pwl(0 {vcm+0.085} 3.125e-06 {vcm+0.085} 3.126e-06 {vcm+0.29}
-+ 5e-06 {vcm+0.29} 5.001e-06 {vcm-0.07} 6.875e-06 {vcm-0.07}
-+ 6.876e-06 {vcm+0.07} 8.75e-06 {vcm+0.07} 8.751e-06 {vcm-0.29}
-+ 1.0625e-05 {vcm-0.29} 1.0626e-05 {vcm-0.085})
-vinn_src inn_src 0 pwl(0 {vcm-0.085} 3.125e-06 {vcm-0.085} 3.126e-06 {vcm-0.29}
-+ 5e-06 {vcm-0.29} 5.001e-06 {vcm+0.07} 6.875e-06 {vcm+0.07}
-+ 6.876e-06 {vcm-0.07} 8.75e-06 {vcm-0.07} 8.751e-06 {vcm+0.29}
-+ 1.0625e-05 {vcm+0.29} 1.0626e-05 {vcm+0.085})
+vinp_src inp_src 0 pwl(0 {vcm+0.085} 4.375e-06 {vcm+0.085} 4.376e-06 {vcm+0.29}
++ 6.25e-06 {vcm+0.29} 6.251e-06 {vcm-0.07} 8.125e-06 {vcm-0.07}
++ 8.126e-06 {vcm+0.07} 1e-05 {vcm+0.07} 1.0001e-05 {vcm-0.29}
++ 1.1875e-05 {vcm-0.29} 1.1876e-05 {vcm-0.085})
+vinn_src inn_src 0 pwl(0 {vcm-0.085} 4.375e-06 {vcm-0.085} 4.376e-06 {vcm-0.29}
++ 6.25e-06 {vcm-0.29} 6.251e-06 {vcm+0.07} 8.125e-06 {vcm+0.07}
++ 8.126e-06 {vcm-0.07} 1e-05 {vcm-0.07} 1.0001e-05 {vcm+0.29}
++ 1.1875e-05 {vcm+0.29} 1.1876e-05 {vcm+0.085})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
@@ -77,7 +77,7 @@ xhi vdd 0 res_p res_n tap_hi tap_lo latch hi hi_b ib_hi comparator
 xlo vdd 0 res_p res_n tap_lo tap_hi latch lo lo_b ib_lo comparator
 
 .options reltol=1e-4 method=gear
-.tran 0.2n 12.55u 0 10n
+.tran 0.2n 13.8u 0 10n
 
 .control
 save v(vinp) v(vinn) v(res_p) v(res_n) v(v1_p) v(v1_n) v(trk) v(smp1) v(fbc2) v(c1a_dn) v(c1b_up)

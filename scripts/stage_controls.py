@@ -109,7 +109,7 @@ def waveforms(digits, lead_phases):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--digits", default="1,1,0,0,-1,-1")
-    parser.add_argument("--lead", type=int, default=4, help="phases of track before the first trial")
+    parser.add_argument("--lead", type=int, default=8, help="phases of track before the first trial")
     args = parser.parse_args(argv)
     digits = [int(word) for word in args.digits.split(",")]
     if any(digit not in HALVES for digit in digits):

@@ -96,6 +96,7 @@ module midca_seq_reset_tb;
           $sformatf("%0d unknown samples after release", unknowns - unknowns_in_reset));
     check(init === 1'b0 && slow === 1'b1, "running at 25 kS/s after the second reset");
     $display("unknown output samples: %0d of %0d", unknowns, samples);
+    $display("x_outputs = %0d", unknowns);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

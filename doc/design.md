@@ -16,7 +16,7 @@ in `spice/`. Ports are listed in subcircuit order.
 | cell | ports |
 |---|---|
 | ota | vdd vss inp inn outp outn cmc ibias |
-| cmfb | vdd vss outp outn cmc vcm vbcm phi_a phi_a_b phi_b phi_b_b |
+| cmfb | vdd vss outp outn cmc vcm vbcm phi_a phi_a_b phi_b phi_b_b init init_b |
 | mdac_sw | vdd vss vcm vrefp vrefn vip vin sp sn op on rst rst_b smp smp_b fbc1 fbc1_b fbc2 fbc2_b c1a_up c1a_up_b c1a_dn c1a_dn_b c1b_up c1b_up_b c1b_dn c1b_dn_b c2a_up c2a_up_b c2a_dn c2a_dn_b c2b_up c2b_up_b c2b_dn c2b_dn_b init init_b |
 | avg_sw | vdd vss vcm vip vin sp sn op on c4p c4n rst rst_b smp smp_b fb4 fb4_b c3l c3l_b c3s c3s_b init init_b |
 | sampler | vdd vss vinp vinn c4p c4n trk trk_b |
@@ -76,7 +76,7 @@ and 1 track the input.
 | phi_a | even phases | no | CMFB refresh caps on vcm and vbcm |
 | phi_b | odd phases | no | CMFB refresh caps across the sense caps |
 | latch | c = L - 1 of every p1, and of phase 31 | no | comparator strobe |
-| init | while in reset | no | summing nodes to vcm |
+| init | while in reset | no | summing nodes to vcm, cmc to vbcm |
 
 C1 and C2 are each split into halves a and b on both sides. A control `up`
 puts the half's positive side on vrefp and its negative side on vrefn, and

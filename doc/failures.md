@@ -28,3 +28,56 @@ At ss_cold (1.62 V, -40 C) a 10 um LVT nfet alone is 15.9 kohm at 0.9 V, and
 a regular-threshold gate of the same size is 115 kohm. The resets and the
 sampler use a 30 um LVT pfet beside a 10 um LVT nfet, which measures
 792 ohm in the switch bench at ss_cold.
+
+## Comparator hysteresis
+
+A NAND SR latch straight on the StrongARM outputs loaded them unequally in
+its two states, so a 1 mV decision depended on the one before it. Matched
+inverters now buffer both outputs ahead of a NOR SR latch.
+
+## Comparator pairs off balance at the trip point
+
+With the pairs wired as (inp, inn) and (thp, thn), each sat 150 mV off
+balance at the threshold, which saturates a weak-inversion pair and leaves
+about 6% of the preamplifier gain. The pairs now take (inp, thp) and
+(thn, inn), so both are near balance at the trip point.
+
+## Comparator offset at quarter bias
+
+At ff_hot and 25 kS/s the preamplifier gain falls to about 1.4, and
+1/0.3 um cross-coupled latch devices gave 15.8 mV of offset sigma. The latch
+now has 2/0.5 um cross-coupled devices and an 8/0.5 um input pair, for
+5.4 mV.
+
+## Bias headroom and line sensitivity
+
+A standard pfet needs 1.19 V of gate drive at 5 uA at ss_cold, which leaves
+no room for a cascode at 1.62 V, and a first cascode went into triode and
+moved the outputs by 1.2 to 3% over the supply range. The mirrors are now
+LVT pfets with L = 3 um units and L = 2 um cascodes, and the core has an LVT
+nfet cascode gated at vbn, which gives 0.3 to 0.8% from 1.62 to 1.98 V.
+
+## Mirror ratio with multi-finger devices
+
+An nf = 2 LVT pfet gave 0.91 of two nf = 1 devices in the model, so the
+comparator currents came out 10% high. The bias repeats unit instances.
+
+## Model stop at ss_cold
+
+pfet_01v8 at W = 0.42 um and L = 20 um stops the ss model at -40 C with
+"Pclm not positive". The start-up pull-up is 0.42/4 um, gated by vbn.
+
+## Quarter-bias ratio
+
+With the beta multiplier's M1 in moderate inversion (W/L = 0.5), doubling R
+gave only a third of the current. M1 is now W/L = 1/4, which gives 1/3.9 at
+tt.
+
+## OTAs latched at 0 V after the operating point
+
+The stage bench's operating point found both OTAs with their outputs at
+0 V. With the inputs tied to the outputs by the resets, the nfet input pair
+is off and nothing can pull the outputs up, and the CMFB only drove cmc
+further down. The init switches (1/1 um) could not lift the summing nodes
+against the output sinks. They are now 8/4 um, and the stage bench holds
+init high for its first microsecond as the sequencer does in reset.
