@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """DC figures of the whole-converter testbench from its waveforms.
 
-Every valid strobe carries one code. Its input is the differential input at
+Every valid strobe carries one code. With --single the run must hold exactly
+one code, and only its error is printed. Its input is the differential input at
 the last fall of track before the strobe, which is when that conversion
 sampled. The first four codes are at 100 kS/s and the last two at 25 kS/s.
 """
@@ -66,6 +67,9 @@ def figures(found, current):
     if not inputs[low] < 0 < inputs[high]:
         raise WaveformError("the end inputs at 100 kS/s do not straddle zero")
     slope = (codes[high] - codes[low]) / (inputs[high] - inputs[low])
+    # A converter stuck at one code has a flat line that fits every code.
+    if slope * LSB < 0.5:
+        raise WaveformError(f"the end codes {codes[low]} and {codes[high]} span less than half the ideal range")
     line = [codes[low] + slope * (vin - inputs[low]) for vin in inputs]
     result = {
         "code_err_lsb": max(abs(code - ideal_code(vin)) for vin, code in zip(inputs, codes)),
@@ -81,7 +85,18 @@ def figures(found, current):
     return result
 
 
+def single(found):
+    """The code error of a run that makes exactly one valid code."""
+    if len(found) != 1:
+        raise WaveformError(f"{len(found)} valid codes, expected 1")
+    vin, code, _, _ = found[0]
+    return {"code_err_lsb": abs(code - ideal_code(vin))}
+
+
 def main():
+    one = sys.argv[1:] == ["--single"]
+    if sys.argv[1:] and not one:
+        sys.exit("usage: adc_figures.py [--single]")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -90,7 +105,7 @@ def main():
     try:
         waves = read_wrdata(os.path.join(folder, "adc.dat"), COLUMNS)
         found = conversions(waves, vdd)
-        result = figures(found, waves["idd"])
+        result = single(found) if one else figures(found, waves["idd"])
     except WaveformError as error:
         sys.exit(f"adc_figures: {error}")
     for index, (vin, code, _, _) in enumerate(found, 1):

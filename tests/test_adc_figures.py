@@ -74,3 +74,31 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     code, figures, _ = run(tmp_path, text="1 2 3\n")
     assert code != 0 and not figures
+
+
+def run_single(tmp_path, case):
+    (tmp_path / "adc.dat").write_text(open(os.path.join(CASES, case)).read())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    done = subprocess.run([sys.executable, SCRIPT, "--single"], env=environment, capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return done.returncode, {name: float(value) for name, value in figures.items()}, done.stderr
+
+
+def test_single_code_error(tmp_path):
+    code, figures, _ = run_single(tmp_path, "powerup_one_code.dat")
+    assert code == 0
+    assert figures["code1"] == 679 and figures["ideal1"] == 683
+    assert figures["code_err_lsb"] == 4
+    assert "line_err_lsb" not in figures
+
+
+def test_single_rejects_several_codes(tmp_path):
+    code, figures, error = run_single(tmp_path, "adc_ideal.dat")
+    assert code != 0 and "code_err_lsb" not in figures
+    assert "6 valid codes, expected 1" in error
+
+
+def test_stuck_converter_fails(tmp_path):
+    code, figures, error = run(tmp_path, "adc_stuck.dat")
+    assert code != 0 and "line_err_lsb" not in figures
+    assert "span less than half" in error

@@ -110,3 +110,19 @@ adc_case("adc_ideal.dat", ADC_INPUTS, IDEAL, [0.5e-3, 0.5e-3, 0.5e-3, 0.5e-3, 0.
 adc_case("adc_errors.dat", ADC_INPUTS, [27, 333, 630, 1001, 172, 817], [0.4e-3, 0.6e-3, 0.5e-3, 0.5e-3, 0.3e-3, 0.1e-3],
          "codes off the ideal by +2, +1, +4, +2, -1, +4")
 adc_case("adc_five_codes.dat", ADC_INPUTS[:5], IDEAL[:5], [0.5e-3] * 5, "the last conversion is missing")
+
+
+# POWER-UP CASES
+# one conversion: track falls at 1 us, valid at 10.2 us
+
+def single_case(name, value, code, note):
+    micro = 1e-6
+    strobe = 10.2 * micro
+    bits = [[(strobe - 0.01 * micro, strobe + 0.05 * micro)] if code >> bit & 1 else [] for bit in range(10)]
+    columns = [steps([(0.0, value)]), pulses([(0.5 * micro, 1 * micro)]), pulses([(strobe, strobe + 0.04 * micro)]),
+               pulses([])] + [pulses(spans) for spans in bits] + [steps([(0.0, 0.4e-3)])]
+    write(name, columns, 11 * micro, note)
+
+
+single_case("powerup_one_code.dat", 0.2, 679, "one code, 679, four below the ideal 683")
+adc_case("adc_stuck.dat", ADC_INPUTS, [512] * 6, [0.05e-3] * 6, "every code 512, as from a latched core")

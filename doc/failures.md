@@ -81,3 +81,23 @@ is off and nothing can pull the outputs up, and the CMFB only drove cmc
 further down. The init switches (1/1 um) could not lift the summing nodes
 against the output sinks. They are now 8/4 um, and the stage bench holds
 init high for its first microsecond as the sequencer does in reset.
+
+## First-stage start-up transient in the stage bench
+
+The first trial of the stage bench, 250 ns after init fell, read a slope
+0.15% off because the output common mode was still settling. The bench now
+tracks for 2.5 us before its first trial. In the converter the first
+conversion after reset is discarded for the same reason.
+
+## OTAs latch low after a supply ramp
+
+The power-up bench (supply from 0 V, no initial conditions) held both OTAs
+at vcm with cmc at vbcm through reset. About 1.4 us after reset was released,
+amp2 went from track into hold, its outputs fell to 0 V and the code read
+512 against 683. In hold the summing nodes float on C4, so the input common
+mode follows the output common mode, and with the tail in triode the pair's
+current then falls with it. That inner loop is positive and outruns the
+CMFB. The adc bench does not show it because its operating point starts the
+loop in a consistent state. The fix belongs in the OTA (a tail current that
+does not depend on the input common mode), and the power-up row stays open
+until then.
