@@ -21,6 +21,9 @@ build/xschem/%.spice: xschem/%.sch
 benches/stage_controls.inc: scripts/stage_controls.py
 	python3 $< > $@
 
+benches/channel_controls.inc: scripts/stage_controls.py
+	python3 $< --digits 1,1 > $@
+
 # whole converter at the typical corner, six DC inputs
 convert: netlists rtl
 	signoff sim signoff/midca.toml adc --corner tt
