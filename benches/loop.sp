@@ -167,10 +167,6 @@ foreach state 0 1 2 3
   op
   let cm1 = (v(v1_p) + v(v1_n))/2
   let cm2 = (v(res_p) + v(res_n))/2
-
-  * a latched OTA leaves its outputs far from vcm
-  let cm1 = (v(v1_p) + v(v1_n))/2
-  let cm2 = (v(res_p) + v(res_n))/2
   * The cmc drive forces the output common mode, so a latched or starved OTA
   * shows as cmc far from vbcm.
   set op_ok = 1
@@ -222,19 +218,19 @@ foreach state 0 1 2 3
     let tm = mag(t)
     let tp = 180/pi*cph(t)
 
-    * The margin is read from the phase at the last crossing, wrapped into
-    * (-180, 180]. No crossing, or a phase above zero there, gives no margin.
+    * The loop must be in phase at DC and cross unity exactly once, so the points
+    * above unity must be the first ones of the sweep. The margin is read at that
+    * crossing from the unwrapped phase.
     let fc = -1
     let pm = -1000
-    if tm[0] > 1
-      meas ac fc when tm=1 fall=last
-      if fc > 0
-        meas ac phase_c find tp when tm=1 fall=last
-        let wrapped = phase_c - 360*floor((phase_c + 180)/360)
-        if wrapped <= 0
-          let pm = 180 + wrapped
-        end
-      end
+    let above = tm gt 1
+    let points = length(above)
+    let count = mean(above)*points
+    let spread = mean(above*vector(points))*points
+    if real(t[0]) > 0 and count > 0 and count < points and abs(spread - count*(count - 1)/2) < 0.5
+      meas ac fc when tm=1 fall=1
+      meas ac phase_c find tp when tm=1 fall=1
+      let pm = 180 + phase_c
     end
     if $op_ok = 0
       let pm = -1000
