@@ -22,7 +22,7 @@ benches/stage_controls.inc: scripts/stage_controls.py
 	python3 $< > $@
 
 benches/channel_controls.inc: scripts/stage_controls.py
-	python3 $< --digits 1,1 > $@
+	python3 $< --digits 1,1,1 > $@
 
 # whole converter at the typical corner, six DC inputs
 convert: netlists rtl

@@ -17,10 +17,11 @@ cdecn vrefn 0 100p
 cdecm vcm 0 100p
 
 * INPUT
-* Both trials track +0.57 V. In the second the multiplexer selects an
-* overloaded channel (-1.0 V, vinp = 0.4 V) 50 ns after track falls.
-vinp_src inp_src 0 pwl(0 {vcm+0.285} 5.05u {vcm+0.285} 5.051u {vcm-0.5})
-vinn_src inn_src 0 pwl(0 {vcm-0.285} 5.05u {vcm-0.285} 5.051u {vcm+0.5})
+* Three trials track +0.57 V. The first only settles the stages after init.
+* In the third the multiplexer selects an overloaded channel (-1.0 V,
+* vinp = 0.4 V) 50 ns after track falls.
+vinp_src inp_src 0 pwl(0 {vcm+0.285} 6.925u {vcm+0.285} 6.926u {vcm-0.5})
+vinn_src inn_src 0 pwl(0 {vcm-0.285} 6.925u {vcm-0.285} 6.926u {vcm+0.5})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
@@ -72,10 +73,10 @@ xhi vdd 0 res_p res_n tap_hi tap_lo latch hi hi_b ib_hi comparator
 xlo vdd 0 res_p res_n tap_lo tap_hi latch lo lo_b ib_lo comparator
 
 .options reltol=1e-4 method=gear
-.tran 0.2n 6.3u 0 10n
+.tran 0.2n 8.2u 0 10n
 
 * held input at the end of p1, when amp1's sample is taken
-.meas tran held_clean find par('v(res_p)-v(res_n)') at=3.43u
-.meas tran held_changed find par('v(res_p)-v(res_n)') at=5.305u
+.meas tran held_clean find par('v(res_p)-v(res_n)') at=5.305u
+.meas tran held_changed find par('v(res_p)-v(res_n)') at=7.18u
 .meas tran hold_shift_lsb param='abs(held_changed - held_clean) / 1.171875m'
 .end
