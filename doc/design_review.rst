@@ -28,7 +28,7 @@ Status says whether that test or run exists and passes today.
        before its left-plate switch (``c3l``), so the injection is a
        constant offset.
      - stage bench, every corner and the 20-sample mismatch run
-     - see below
+     - met: 0.030, 0.013 and 0.009% at tt, ss_cold and ff_hot, worst 0.061% over 20 mismatch samples
    * - R2
      - A standard transmission gate at 0.9 V, ss_cold and 1.62 V is about
        65 kohm, which puts a pole inside the reset loop and starves the
@@ -39,7 +39,7 @@ Status says whether that test or run exists and passes today.
        1.62 V and 0.9 V. A digit of 0 splits C1 and C2 between vrefp and
        vrefn, so no switch goes to vcm in the signal path.
      - loop and stage benches at ss_cold; switch resistance run (below)
-     - see below
+     - met: 792 ohm reset and 932 ohm sampler at ss_cold; loop rows open (see pending)
    * - R3
      - At ss_cold the ramp crosses 1.62 V at its last point, and at ff_hot
        a plain beta multiplier moves 12 %/V while the supply still ramps.
@@ -47,7 +47,7 @@ Status says whether that test or run exists and passes today.
      - t0 = 100 us x 1.62/vdd from the ramp, a 20 us hold, and a bias whose
        outputs stay within 1% from 1.62 to 1.98 V.
      - startup bench, both settings, every corner
-     - see below
+     - met: 0 us at every corner and setting, 0.28 to 0.82% over the supply range
    * - R4
      - The noise list missed amp2's summing-node release, C3's release and
        the OTAs' sampled noise, which fails the SNDR row with Cc = 0.5 pF.
@@ -55,7 +55,7 @@ Status says whether that test or run exists and passes today.
      - Noise budgeted at ff_hot from every sampling event, Cc >= 1.5 pF,
        THD budgeted at -68 dBc, tone at -1 dBFS.
      - model bench (not built yet)
-     - open
+     - open: model not built
    * - R5
      - round(raw/4) leaves ties open, and the end inputs of +/-0.57 V land
        on ties.
@@ -63,13 +63,13 @@ Status says whether that test or run exists and passes today.
      - code = clamp(512 + ((raw + 2) >>> 2), 0, 1023) everywhere, end
        inputs at +/-0.5705 V.
      - sequencer testbench (ties on both sides); measurement tests
-     - see below
+     - sequencer testbench passes (279 checks); measurement tests pass
    * - R6
      - ``ovr`` never rises for a negative overload.
      - moderate
      - ``ovr`` when all eleven digits are equal.
      - sequencer testbench, +/-0.65 V at both speeds
-     - see below
+     - sequencer testbench passes
    * - R7
      - One input per digit gives no slope.
      - moderate
@@ -77,14 +77,14 @@ Status says whether that test or run exists and passes today.
        printed.
      - stage bench and its measurement tests (known slopes, worst in either
        order)
-     - see below
+     - met; tests pass
    * - R8
      - The logic current is 60 to 80 uA and the transistor run cannot see
        it.
      - minor
      - Logic budgeted at 80 uA from the flow's power report.
      - flow bench (not built yet)
-     - open
+     - open: flow not set up
    * - D1
      - A bias that never starts carries only leakage, which is constant at
        the end of the hold, so t_start_us reads 0 and passes.
@@ -93,16 +93,17 @@ Status says whether that test or run exists and passes today.
        the hold lies within a band around its design value for the corner
        and setting.
      - startup bench and its measurement tests (dead-bias case)
-     - see below
+     - fixed: a final current outside a factor of two of its design value fails the figure; dead-bias test passes
    * - D2
      - An OTA with an nfet input pair in unity-gain reset can power up with
        its outputs at a rail and stay there.
      - serious
      - Both stages tie their summing nodes to vcm while ``init`` is high,
-       which the sequencer holds during reset. A power-up run that ramps
-       vdd from 0 V with no initial conditions is still to be written.
-     - power-up run (not built yet)
-     - open
+       which the sequencer holds during reset. A small switch also ties
+       each cmc to vbcm while init is high.
+     - power-up bench, a supply ramp with no initial conditions at every
+       corner
+     - met: the power-up row reads 0 LSB at every corner
    * - D3
      - A sampler switch whose body follows the signal forward-biases its
        junction when the multiplexer selects an overloaded channel after
@@ -110,9 +111,9 @@ Status says whether that test or run exists and passes today.
      - serious
      - Every switch body sits at its rail (D5), so no junction of an open
        switch can be forward-biased by the signals. A run with the channel
-       change is still to be written.
-     - channel-change run (not built yet)
-     - open
+       change holds channel A while channel B at -1.0 V is selected.
+     - channel-change bench at every corner
+     - met: 0.06 LSB at tt and 0.19 LSB at ff_hot
    * - D4
      - The bias follows the ``speed`` pin at once, so a change in
        mid-conversion starves a conversion that is still marked valid.
@@ -121,7 +122,7 @@ Status says whether that test or run exists and passes today.
        which changes only at the start of a conversion.
      - adc bench (speed rises in the middle of the fourth conversion);
        sequencer testbench
-     - see below
+     - met: the fourth code at tt is 1000 against 999
    * - D5
      - Bodies tied to the signal side need a p-well over deep n-well for
        each nfet and leave D3 open.
@@ -130,7 +131,7 @@ Status says whether that test or run exists and passes today.
        resistance: 30 um pfet and 10 um nfet for the resets and the
        sampler.
      - switch resistance run at ss_cold
-     - see below
+     - met: see R2
    * - E1
      - At ss_cold the 792 ohm reset switch and the 1.65 pF summing node put
        a feedback pole at about 123 MHz, four times the loop's crossover.
@@ -142,7 +143,7 @@ Status says whether that test or run exists and passes today.
        bench shows the loss.
      - loop bench, ``pm_amp1_sample_deg`` and ``pm_amp2_sample_deg`` at
        ss_cold, both settings
-     - see below
+     - ss_cold reads 61.5 and 58.1 degrees in the resets; tt does not finish (pending)
    * - E2
      - The whole-converter run spent about 60 time points in every clk
        period and took 18.7 s for each simulated microsecond, about 54
@@ -150,20 +151,21 @@ Status says whether that test or run exists and passes today.
      - serious
      - The transient's step limit defaulted to its 1 ns print step. It is now
        40 ns, and the clk edges remain breakpoints, so no edge is missed. The
-       deck keeps ngspice's default tolerances.
+       deck keeps ngspice's default tolerances. A comparison with tighter
+       tolerances has not been run.
      - adc bench run times, recorded in the README
-     - see below
+     - open: 16 to 19 minutes a corner on a shared machine (pending)
    * - E3
      - While rst_n is low phi_a is held high, so the CMFB's sense caps are
        never refreshed. After power-up they can hold the outputs, and
        through the resets the summing nodes, near vbcm (0.68 to 0.77 V)
        instead of vcm, and the small init switches cannot override an OTA.
      - moderate
-     - Not fixed yet. The discarded first conversion gives the CMFB 16
-       refresh periods. The power-up run with the sense caps charged to
-       0 V and +/-0.5 V must show the first valid code.
-     - power-up run (not built yet)
-     - open
+     - A small switch in each CMFB ties cmc to vbcm while init is high, so
+       the sense caps leave reset charged to vbcm - vcm. The discarded
+       first conversion gives the CMFB 16 more refresh periods.
+     - power-up bench at every corner
+     - covered in part: an init switch now ties cmc to vbcm in reset, and the power-up row passes
    * - E4
      - The six held inputs of the stage bench kept the residue within
        +/-0.3 V, half the range that the loop uses, so an OTA that loses

@@ -37,7 +37,51 @@ ports and the phase timing are described in `doc/design.md`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic netlists (no layout is drawn yet),
+made by `make check` (`signoff run signoff/midca.toml`) on commit 9f3eb4e at
+the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
+85 C), except the channel-change row, which comes from
+`signoff sim signoff/midca.toml channel` on the next commit after its bench
+was corrected. The model rows are not built yet.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| averaged stage gain error | <= 0.1 % | 0.030 % | 0.013 % | 0.009 % |
+| stage gain error, 20 mismatch samples (tt) | <= 0.1 % | worst 0.061 % | | |
+| DC codes from the end-point line | <= 2 LSB | 0.68 | 0.68 | 0.65 |
+| DC codes from the ideal code | <= 8 LSB | 1 | 1 | 1 |
+| offset (reported) | | 0.000 LSB | -0.003 LSB | 0.001 LSB |
+| gain error against the reference (reported) | | 0.24 % | 0.24 % | 0.24 % |
+| supply current at 100 kS/s, transistors only | <= 0.7 mA | 0.409 mA | 0.287 mA | 0.645 mA |
+| supply current at 25 kS/s, transistors only (stretch) | <= 0.25 mA | 0.104 mA | 0.084 mA | 0.146 mA |
+| bias start-up after vdd crosses 1.62 V, both settings | <= 5 us | 0 | 0 | 0 |
+| phase margins, six loops, both settings | >= 55 deg | not finished | 58 to 86, cm none | 54 to 84, cm none |
+| unknown sequencer outputs after reset | 0 | 0 | | |
+| reset switch at vcm | <= 1 kohm | 195 ohm | 792 ohm | 130 ohm |
+| sampler switch, 0.6 to 1.2 V | <= 1 kohm | 249 ohm | 932 ohm | 172 ohm |
+| bias output spread, 1.62 to 1.98 V | <= 1 % | 0.42 % | 0.82 % | 0.69 % |
+| held input moved by an overloaded channel | <= 0.5 LSB | 0.06 LSB | CHANNEL_SS | 0.19 LSB |
+| first code after a supply ramp from 0 V | <= 8 LSB | 0 | 0 | 0 |
+
+The six codes at tt are 24, 331, 626, 1000, 173 and 813 against the ideal
+25, 332, 626, 999, 173 and 813 (inputs -0.5705, -0.2113, +0.1337 and
++0.5705 V at 100 kS/s, then -0.3971 and +0.3523 V at 25 kS/s). The supply
+current is that of the transistor circuit. The sequencer runs in d_cosim
+there, so its current is not included, and the flow that would estimate it
+is not set up yet.
+
+The phase-margin rows are open. At ss_cold and ff_hot the differential
+loops of the first-cut OTA read 54 to 86 degrees (the amp2 reset loop at
+ff_hot and 100 kS/s is 54.2), the loop deck's operating point at tt does not
+finish within its 10 minute limit, and the common-mode loops print no margin
+because their loop gain is negative at DC in the reset states. The open list
+in `signoff/pending` says what each open row lacks.
+
+The whole-converter bench took 18.4 minutes at tt, 16.3 at ss_cold and 19.0
+at ff_hot on one thread each, while eight runs shared the machine's eight
+cores (file times of the same `make check`). The budget is 10 minutes a
+corner. A 3 us piece of the same deck took 10 s on an idle core, which
+scales to about 10 minutes for the whole run.
 
 ## Use
 

@@ -101,3 +101,31 @@ CMFB. The adc bench does not show it because its operating point starts the
 loop in a consistent state. The fix belongs in the OTA (a tail current that
 does not depend on the input common mode), and the power-up row stays open
 until then.
+
+## Channel-change bench read the start-up, not the channel
+
+The first version compared the held input of the first trial with that of a
+second trial in which the overloaded channel was selected. At ff_hot the
+first trial, 2.4 us after init fell, held 12 mV low, so the bench reported
+9.9 LSB. The bench now runs a settling trial first and compares the second
+and third, which gives 0.19 LSB at ff_hot.
+
+## OTA common-mode loop
+
+The first-cut OTA acts on the first-stage loads through cmc. In the reset
+states its input common mode follows the output, and the tail's output
+conductance closes an inner positive loop, so the common-mode loop gain is
+negative at DC and the loop bench prints no common-mode margin. At quarter
+bias the loop also crosses unity a second time near 20 to 30 MHz. A rework
+with a cascoded tail, a local first-stage common-mode loop and cmc on the
+output sinks reached 57 to 86 degrees on all 36 loop figures, but latched
+low at the first hold in the stage bench, because the cascoded tail leaves
+too little room below an input common mode of 0.9 V. The first cut stays in
+place. These are the first two attempts at the stability rows.
+
+## Loop deck operating point
+
+The loop deck finds its operating point by gmin stepping, and with the first
+cut it does not finish at tt within 10 minutes, while ss_cold and ff_hot
+finish. The deck pins the summing nodes and cmc through 1e12 H for the DC
+solution only.
