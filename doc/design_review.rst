@@ -113,7 +113,7 @@ Status says whether that test or run exists and passes today.
        switch can be forward-biased by the signals. A run with the channel
        change holds channel A while channel B at -1.0 V is selected.
      - channel-change bench at every corner
-     - met: 0.06 LSB at tt and 0.19 LSB at ff_hot
+     - met: 0.06, 0.002 and 0.19 LSB at tt, ss_cold and ff_hot
    * - D4
      - The bias follows the ``speed`` pin at once, so a change in
        mid-conversion starves a conversion that is still marked valid.

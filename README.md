@@ -60,7 +60,7 @@ was corrected. The model rows are not built yet.
 | reset switch at vcm | <= 1 kohm | 195 ohm | 792 ohm | 130 ohm |
 | sampler switch, 0.6 to 1.2 V | <= 1 kohm | 249 ohm | 932 ohm | 172 ohm |
 | bias output spread, 1.62 to 1.98 V | <= 1 % | 0.42 % | 0.82 % | 0.69 % |
-| held input moved by an overloaded channel | <= 0.5 LSB | 0.06 LSB | CHANNEL_SS | 0.19 LSB |
+| held input moved by an overloaded channel | <= 0.5 LSB | 0.06 LSB | 0.002 LSB | 0.19 LSB |
 | first code after a supply ramp from 0 V | <= 8 LSB | 0 | 0 | 0 |
 
 The six codes at tt are 24, 331, 626, 1000, 173 and 813 against the ideal
@@ -78,10 +78,12 @@ because their loop gain is negative at DC in the reset states. The open list
 in `signoff/pending` says what each open row lacks.
 
 The whole-converter bench took 18.4 minutes at tt, 16.3 at ss_cold and 19.0
-at ff_hot on one thread each, while eight runs shared the machine's eight
+at ff_hot on one thread each, while other runs shared the machine's eight
 cores (file times of the same `make check`). The budget is 10 minutes a
-corner. A 3 us piece of the same deck took 10 s on an idle core, which
-scales to about 10 minutes for the whole run.
+corner, so the run time is on the open list. The first 3 us of the same deck
+took 10 s when it ran with little else on the machine, which would scale to
+about 10 minutes for the 172.5 us run. That scaling has not been checked by
+a whole run on a quiet machine.
 
 ## Use
 
