@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """DC figures of the whole-converter testbench from its waveforms.
 
-Every valid strobe carries one code. With --single the run must hold exactly
-one code, and only its error is printed. Its input is the differential input at
+Every valid strobe carries one code. Its input is the differential input at
 the last fall of track before the strobe, which is when that conversion
 sampled. The first four codes are at 100 kS/s and the last two at 25 kS/s.
+With --single the run must hold exactly one code, and only its error is
+printed.
 """
 import math
 import os
