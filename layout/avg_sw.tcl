@@ -14,30 +14,7 @@ set rail {vdd 8.0 vss 8.8}
 set controls {rst rst_b smp smp_b fb4 fb4_b c3l c3l_b c3s c3s_b init init_b}
 set xcross {28.0 29.2}               ;# vip and vin cross between the halves
 
-proc rect {layer x1 y1 x2 y2} {
-    set a [expr {min($y1, $y2)}]
-    set b [expr {max($y1, $y2)}]
-    box [format %.3fum $x1] [format %.3fum $a] [format %.3fum $x2] [format %.3fum $b]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
-    rect metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    rect metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-}
+source [file join [file dirname [info script]] vias.tcl]
 
 proc pin {name layer x1 y1 x2 y2 {index 0}} {
     rect $layer $x1 $y1 $x2 $y2
