@@ -172,8 +172,8 @@ foreach {s sum out c4 s3 l3 same cross opposite s3x} {
     tgate $s 43.2 rst 30 10 $sum 0 $out 1 2
     tgate $s 52.8 init 8 4 $sum 0 vcm 1
     tgate $s 62.4 off 30 10 $sum 0 $opposite 1 2
-    tgate $s 72.0 off 12 6 $s3x 3 $sum 0
-    tgate $s 81.6 c3s 12 6 $s3 3 $sum 0
+    tgate $s 72.0 off 3 1.5 $s3x 3 $sum 0
+    tgate $s 81.6 c3s 3 1.5 $s3 3 $sum 0
     tgate $s 91.2 c3l 12 6 $l3 3 $cross 2
 
     # capacitor row

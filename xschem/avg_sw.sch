@@ -222,7 +222,7 @@ C {lab_pin.sym} -20 660 0 1 {name=l44 sig_type=std_logic lab=c3l}
 C {lab_pin.sym} 20 690 0 0 {name=l45 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 660 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 660 0 0 {name=mc3spp
-W=12
+W=3
 L=0.35
 nf=1
 mult=1
@@ -239,9 +239,9 @@ C {lab_pin.sym} 440 690 0 0 {name=l47 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 400 660 0 1 {name=l48 sig_type=std_logic lab=c3s_b}
 C {lab_pin.sym} 440 630 0 0 {name=l49 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 440 660 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {released 1 clk before the left plate} 480 700 0 0 0.2 0.2 {}
+T {released 1 clk before the left plate; a quarter size, its channel charge lands on the held residue} 480 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 660 0 0 {name=mc3spn
-W=6
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -448,7 +448,7 @@ C {lab_pin.sym} 1240 1320 0 1 {name=l98 sig_type=std_logic lab=c3l}
 C {lab_pin.sym} 1280 1350 0 0 {name=l99 sig_type=std_logic lab=vip}
 C {lab_pin.sym} 1280 1320 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1540 0 0 {name=mc3snp
-W=12
+W=3
 L=0.35
 nf=1
 mult=1
@@ -466,7 +466,7 @@ C {lab_pin.sym} -20 1540 0 1 {name=l102 sig_type=std_logic lab=c3s_b}
 C {lab_pin.sym} 20 1510 0 0 {name=l103 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 20 1540 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1540 0 0 {name=mc3snn
-W=6
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -558,7 +558,7 @@ C {lab_pin.sym} 400 1760 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1790 0 0 {name=l123 sig_type=std_logic lab=op}
 C {lab_pin.sym} 440 1760 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1760 0 0 {name=mc3sxpp
-W=12
+W=3
 L=0.35
 nf=1
 mult=1
@@ -577,7 +577,7 @@ C {lab_pin.sym} 860 1790 0 0 {name=l127 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 860 1760 0 0 {name=l128 sig_type=std_logic lab=vdd}
 T {size of the c3s switch, always off: cancels its drain-source coupling} 880 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1760 0 0 {name=mc3sxpn
-W=6
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -595,7 +595,7 @@ C {lab_pin.sym} 1240 1760 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1790 0 0 {name=l131 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1280 1760 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1980 0 0 {name=mc3sxnp
-W=12
+W=3
 L=0.35
 nf=1
 mult=1
@@ -614,7 +614,7 @@ C {lab_pin.sym} 20 2010 0 0 {name=l135 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 20 1980 0 0 {name=l136 sig_type=std_logic lab=vdd}
 T {size of the c3s switch, always off: cancels its drain-source coupling} 40 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1980 0 0 {name=mc3sxnn
-W=6
+W=1.5
 L=0.15
 nf=1
 mult=1

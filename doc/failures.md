@@ -243,3 +243,34 @@ slow and twice the gate area), which gives 0.045% at tt and 0.021 to
 0.0997% over the 20 samples with the four drawn cells extracted. That meets
 the row with very little margin in sample 7, and the mechanism behind the
 dependence on the driver edges is still open.
+
+## Charge of the c3s switch in the held residue
+
+Reading the residue of every trial just before and after each switch event
+(stage testbench at tt, drawn cells extracted, scratch copies of the
+signoff run folders) located most of the spread. The residue step when c3s
+opens grows with the held signal: 0.006% of gain in the nominal run, 0.050%
+in sample 7, 0.046% at the ss / 1.98 V / -40 C crossing and +0.060% at the
+ff / 1.62 V / 85 C crossing. Amp2 is in feedback when c3s opens, so the part
+of the switch's channel charge that goes to the summing node stays on C4.
+How that charge splits depends on the impedances on both sides of the
+switch (amp2's output stage and the c3l switch behind C3), and both depend
+on the signal, so the charge is not the constant offset that the plan
+expected. In sample 7 amp2's output common mode also sat 100 mV below vcm
+(cmc 90 mV below vbcm), which doubles the step. Tried in the same runs:
+
+- without the 12 fF between the c3s and c3l_b control lines in avg_sw: no
+  change in sample 7;
+- a non-overlap gap of 4 ns instead of one clk: no change;
+- c3l four times wider: 20% less in sample 7, a third at ff / 1.62 V;
+- only the c3s pfet at a quarter: twice the nominal step;
+- both c3s devices and their crossed copies at a quarter (pfet 3/0.35,
+  nfet 1.5/0.15 um): 2.5 times less in sample 7, 3 times less at the cold
+  crossing and 20 times less at the hot one.
+
+c3s and its copies are now a quarter of their former size. At ss_cold the
+switch is still about 1.6 kohm, a pole near 200 MHz with C3, and the amp2
+average loop keeps 81 deg (ss_cold) and 72 deg (ff_hot). The stage
+testbench at tt now reads 0.044%, and 0.026 to 0.076% over the 20 samples
+(`signoff sim signoff/midca.toml stage --corner tt`, before the stages were
+drawn as assembled cells).
