@@ -78,6 +78,45 @@ stage_case("stage_five_trials.dat", stage_trials({1: 2.0, 0: 2.0, -1: 2.0}, {1: 
            "one trial of digit -1 is missing")
 
 
+# MDAC CASES
+# trial k: track falls at 0.5 us, smp1 at 0.8 us, fbc2 at 1.1 us, fbc1 at 1.4 us
+
+def mdac_case(name, trials, note):
+    micro = 1e-6
+    x, v1, trk, smp1, fbc2, fbc1, down, up = [(0.0, 0.0)], [(0.0, 0.0)], [], [], [], [], [], []
+    for index, (digit, held, first, second) in enumerate(trials):
+        base = 2 * index * micro
+        x.append((base + 0.1 * micro, held))
+        v1 += [(base + 0.95 * micro, first), (base + 1.25 * micro, second)]
+        trk.append((base + 0.05 * micro, base + 0.5 * micro))
+        smp1.append((base + 0.05 * micro, base + 0.8 * micro))
+        fbc2.append((base + 0.9 * micro, base + 1.1 * micro))
+        fbc1.append((base + 1.2 * micro, base + 1.4 * micro))
+        if digit == 1:
+            up.append((base + 0.9 * micro, base + 1.1 * micro))
+        if digit == -1:
+            down.append((base + 0.9 * micro, base + 1.1 * micro))
+    columns = [steps(x), steps(v1), pulses(trk), pulses(smp1), pulses(fbc2), pulses(fbc1), pulses(down), pulses(up)]
+    write(name, columns, 2 * len(trials) * micro, note)
+
+
+def mdac_trials(gains, spread):
+    """v1a and v1b with slopes gain + spread and gain - spread, so their mean has the slope gain."""
+    trials = []
+    for digit in (1, 0, -1):
+        for x in INPUTS[digit]:
+            trials.append((digit, x, (gains[digit] + spread) * x - digit * 0.6, (gains[digit] - spread) * x - digit * 0.6))
+    return trials
+
+
+mdac_case("mdac_worst_plus.dat", mdac_trials({1: 2.004, 0: 1.999, -1: 2.001}, 0.01),
+          "mean gains 2.004, 1.999, 2.001 for digits +1, 0, -1; v1a 0.01 above, v1b 0.01 below")
+mdac_case("mdac_worst_minus.dat", mdac_trials({1: 2.001, 0: 1.999, -1: 1.997}, 0.01),
+          "mean gains 2.001, 1.999, 1.997 for digits +1, 0, -1; v1a 0.01 above, v1b 0.01 below")
+mdac_case("mdac_five_trials.dat", mdac_trials({1: 2.0, 0: 2.0, -1: 2.0}, 0.01)[:5],
+          "one trial of digit -1 is missing")
+
+
 # ADC CASES
 # conversion k: track falls at 10 k + 1 us, valid strobes at 10 k + 10.2 us
 

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from stage_figures import SETTLE_BEFORE_EDGE, slopes, worst_error_pct  # noqa: E402
+from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
+
+COLUMNS = ["x", "v1", "trk", "smp1", "fbc2", "fbc1", "c1a_dn", "c1b_up"]
+
+
+# The held input x is the stage input when the sampling switch opens at the
+# end of p1. v1a is the output when C2 leaves the feedback at the end of p2,
+# and v1b when C1 leaves it at the end of p3. Their mean cancels the first
+# order of the C1/C2 mismatch, as the averaging stage does.
+def trials(waves, vdd):
+    """(digit, x, mean of v1a and v1b, v1a) for every trial in the run."""
+    half = vdd / 2
+    sample_ends = edges(waves["smp1"], half, rising=False)
+    first_ends = edges(waves["fbc2"], half, rising=False)
+    second_ends = edges(waves["fbc1"], half, rising=False)
+    found = []
+    for start in edges(waves["trk"], half, rising=False):
+        later = [[time for time in times if time > start] for times in (sample_ends, first_ends, second_ends)]
+        if not all(later):
+            raise WaveformError(f"the trial that tracks until {start:.4e} s has no complete cycle")
+        hold_end, first_end, second_end = (times[0] for times in later)
+        if not hold_end < first_end < second_end:
+            raise WaveformError(f"the trial at {start:.4e} s has its edges out of order")
+        probe = first_end - 20e-9
+        up = value_at(waves["c1b_up"], probe) > half
+        down = value_at(waves["c1a_dn"], probe) > half
+        if up and down:
+            raise WaveformError(f"the trial at {start:.4e} s drives both references")
+        digit = 1 if up else -1 if down else 0
+        v1a = value_at(waves["v1"], first_end - SETTLE_BEFORE_EDGE)
+        v1b = value_at(waves["v1"], second_end - SETTLE_BEFORE_EDGE)
+        found.append((digit, value_at(waves["x"], hold_end - SETTLE_BEFORE_EDGE), (v1a + v1b) / 2, v1a))
+    return found
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("mdac_figures: SIGNOFF_VDD is not set to a number")
+    try:
+        waves = read_wrdata(os.path.join(folder, "mdac.dat"), COLUMNS)
+        per_digit = slopes(trials(waves, vdd))
+    except WaveformError as error:
+        sys.exit(f"mdac_figures: {error}")
+    for digit, (gain, first) in sorted(per_digit.items(), reverse=True):
+        name = {1: "p1", 0: "0", -1: "m1"}[digit]
+        print(f"gain_d{name} = {gain:.6f}")
+        print(f"v1a_gain_d{name} = {first:.6f}")
+    print(f"gain_err_pct = {worst_error_pct(g for g, _ in per_digit.values()):.5f}")
+    print(f"v1a_gain_err_pct = {worst_error_pct(f for _, f in per_digit.values()):.5f}")
+
+
+if __name__ == "__main__":
+    main()
