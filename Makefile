@@ -23,6 +23,9 @@ build/layout/%.gds: layout/%.tcl layout/vias.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; exit 1; }
 
+# the averaging stage places the drawn ota, cmfb and avg_sw
+build/layout/avg.gds: build/layout/ota.gds build/layout/cmfb.gds build/layout/avg_sw.gds
+
 # layout pictures for the docs, committed
 plots: $(LAYOUTS)
 	for gds in $(LAYOUTS); do $${PYTHON_EXE:-python3} scripts/layout_plot.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; done
