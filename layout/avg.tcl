@@ -13,6 +13,7 @@ set ysum 6.48                  ;# summing-node runs on metal5
 set yout 18.5                  ;# output runs on metal4
 set xout 32.32                 ;# op strip of the fb4 pfet
 set xdrop 38.0                 ;# summing nodes leave t0 of avg_sw here
+set yfinger 2.5                ;# end of the input-balancing fingers
 set xbend [expr {$xota - 114.8}] ;# outputs turn towards the CMFB here
 set gap {vdd -1.6 vss -4.5 vcm -7.4} ;# metal3 lines, 2 wide
 set xinit -10.4                ;# init line on metal2
@@ -86,6 +87,14 @@ ota_rect metal3 -0.3 -47.5 0.3 -47.1
 
 # sn reaches inp down its riser
 ota_rect metal4 6.26 -47.8 6.7 -46.32
+
+# avg_sw couples sp to vin and sn to vip by 0.22 fF more than the other way
+# round. A metal4 finger under each run, over the riser of the input that
+# the half lacks, restores the balance.
+foreach {x s} {28.0 1 29.2 -1} {
+    via4 $x [expr {$s*$ysum}]
+    rect metal4 [expr {$x-0.15}] [expr {$s*$yfinger}] [expr {$x+0.15}] [expr {$s*$ysum}]
+}
 
 # OUTPUTS
 # op and on leave avg_sw down the drain strip of its fb4 pfet, halfway
