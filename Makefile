@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota cmfb mdac_sw avg_sw sampler comparator refladder bias clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONTROLS := benches/stage_controls.inc benches/channel_controls.inc
+CONTROLS := benches/stage_controls.inc benches/channel_controls.inc benches/avg_inputs.inc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/vias.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -42,6 +42,9 @@ benches/stage_controls.inc: scripts/stage_controls.py
 
 benches/channel_controls.inc: scripts/stage_controls.py
 	python3 $< --digits 1,1,1 > $@
+
+benches/avg_inputs.inc: scripts/avg_inputs.py scripts/stage_controls.py
+	python3 $< > $@
 
 # whole converter at the typical corner, six DC inputs
 convert: netlists layout rtl

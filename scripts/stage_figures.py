@@ -55,9 +55,9 @@ def slopes(found):
     return result
 
 
-def worst_error_pct(values):
-    """Largest |G/2 - 1| in percent."""
-    return max(abs(gain / 2 - 1) * 100 for gain in values)
+def worst_error_pct(values, nominal=2):
+    """Largest |G/nominal - 1| in percent."""
+    return max(abs(gain / nominal - 1) * 100 for gain in values)
 
 
 def main():

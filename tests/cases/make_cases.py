@@ -126,3 +126,35 @@ def single_case(name, value, code, note):
 
 single_case("powerup_one_code.dat", 0.2, 679, "one code, 679, four below the ideal 683")
 adc_case("adc_stuck.dat", ADC_INPUTS, [512] * 6, [0.05e-3] * 6, "every code 512, as from a latched core")
+
+
+# AVERAGING CASES
+# trial k: track falls at 0.5 us, smp1 at 0.8 and 1.8 us, smp2 at 1.1 us and
+# c3l at 1.4 us; v1a lies 0.5% above m and v1b 0.5% below
+
+def avg_case(name, trials, note):
+    micro = 1e-6
+    res, v1, trk, smp1, smp2, c3l = [(0.0, 0.0)], [(0.0, 0.0)], [], [], [], []
+    for index, (m, residue) in enumerate(trials):
+        base = 2 * index * micro
+        res += [(base + 0.6 * micro, -m), (base + 1.5 * micro, residue)]
+        v1 += [(base + 0.9 * micro, 1.005 * m), (base + 1.15 * micro, 0.995 * m), (base + 1.6 * micro, 0.0)]
+        trk.append((base + 0.05 * micro, base + 0.5 * micro))
+        smp1 += [(base + 0.05 * micro, base + 0.8 * micro), (base + 1.45 * micro, base + 1.8 * micro)]
+        smp2.append((base + 0.9 * micro, base + 1.1 * micro))
+        c3l.append((base + 0.9 * micro, base + 1.4 * micro))
+    columns = [steps(res), steps(v1), pulses(trk), pulses(smp1), pulses(smp2), pulses(c3l)]
+    write(name, columns, 2 * len(trials) * micro, note)
+
+
+def avg_trials(gains, means, offset=-0.002):
+    return [(m, gain * m + offset) for gain, pair in zip(gains, means) for m in pair]
+
+
+AVG_MEANS = [(0.2, 0.5), (-0.15, 0.15), (-0.5, -0.2)]
+avg_case("avg_worst_plus.dat", avg_trials([1.0008, 0.9995, 1.0003], AVG_MEANS),
+         "pair gains 1.0008, 0.9995, 1.0003")
+avg_case("avg_worst_minus.dat", avg_trials([1.0003, 0.9995, 0.9992], AVG_MEANS),
+         "pair gains 1.0003, 0.9995, 0.9992")
+avg_case("avg_five_trials.dat", avg_trials([1.0, 1.0, 1.0], AVG_MEANS)[:5], "the last trial is missing")
+avg_case("avg_close_means.dat", avg_trials([1.0, 1.0], [(0.2, 0.21), (-0.15, 0.15)]), "the first pair is 10 mV apart")
