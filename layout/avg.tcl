@@ -27,11 +27,6 @@ proc ota_rect {layer x1 y1 x2 y2} {
     rect $layer [expr {$xota+$y1}] [expr {-$x1}] [expr {$xota+$y2}] [expr {-$x2}]
 }
 
-proc cm_rect {layer x1 y1 x2 y2} {
-    global xcm
-    rect $layer [expr {$xcm+$y1}] [expr {-$x1}] [expr {$xcm+$y2}] [expr {-$x2}]
-}
-
 # via3 with the OTA's narrow pads, for metal3 tracks at 0.8 pitch
 proc via3s {x y} {
     foreach layer {metal3 metal4} {
@@ -71,9 +66,9 @@ foreach s {1 -1} {
     via3 $xdrop [expr {$s*27.4}]
     rect metal4 [expr {$xdrop-0.3}] [expr {$s*27.7}] [expr {$xdrop+0.3}] $y
     via4 $xdrop $y
-    lassign [list [expr {$xota-47.8}] [expr {$xdrop+0.8}]] x1 x2
-    rect metal5 [expr {$x1-0.8}] [expr {$y-0.8}] $x2 [expr {$y+0.8}]
-    via4 $x1 $y
+    set xin [expr {$xota-47.8}]
+    rect metal5 [expr {$xin-0.8}] [expr {$y-0.8}] [expr {$xdrop+0.8}] [expr {$y+0.8}]
+    via4 $xin $y
 
     # vss screen between the drop and the drain strips of op beside it
     rect metal3 34.8 [expr {$s*8.55}] 42.5 [expr {$s*26.7}]
