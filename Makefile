@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota cmfb mdac_sw avg_sw sampler comparator refladder bias clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONTROLS := benches/stage_controls.inc benches/channel_controls.inc
+CONTROLS := benches/stage_controls.inc benches/channel_controls.inc benches/avg_inputs.inc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/vias.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -23,8 +23,9 @@ build/layout/%.gds: layout/%.tcl layout/vias.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; exit 1; }
 
-# the x2 stage places the built cells
+# the stages place the drawn cells
 build/layout/mdac.gds: build/layout/ota.gds build/layout/cmfb.gds build/layout/mdac_sw.gds
+build/layout/avg.gds: build/layout/ota.gds build/layout/cmfb.gds build/layout/avg_sw.gds
 
 # layout pictures for the docs, committed
 plots: $(LAYOUTS)
@@ -42,6 +43,9 @@ benches/stage_controls.inc: scripts/stage_controls.py
 
 benches/channel_controls.inc: scripts/stage_controls.py
 	python3 $< --digits 1,1,1 > $@
+
+benches/avg_inputs.inc: scripts/avg_inputs.py scripts/stage_controls.py
+	python3 $< > $@
 
 # whole converter at the typical corner, six DC inputs
 convert: netlists layout rtl
