@@ -1,7 +1,5 @@
 MIDCA whole converter: six DC inputs at 100 kS/s and 25 kS/s
 
-.include ../spice/mdac.spice
-.include ../spice/avg.spice
 .include ../spice/core.spice
 .include ../spice/midca.spice
 

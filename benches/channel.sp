@@ -1,7 +1,5 @@
 MIDCA channel change: an overloaded channel selected while the sampler holds
 
-.include ../spice/mdac.spice
-.include ../spice/avg.spice
 .include ../spice/core.spice
 .include channel_controls.inc
 

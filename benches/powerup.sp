@@ -1,7 +1,5 @@
 MIDCA power-up: supply ramp from 0 V with no initial conditions, then one code
 
-.include ../spice/mdac.spice
-.include ../spice/avg.spice
 .include ../spice/core.spice
 .include ../spice/midca.spice
 

@@ -1,7 +1,5 @@
 MIDCA stage gain: x2 stage and averaging stage with forced digits
 
-.include ../spice/mdac.spice
-.include ../spice/avg.spice
 .include ../spice/core.spice
 .include stage_controls.inc
 
