@@ -85,10 +85,4 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=trk}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=c4n}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {capa.sym} 0 220 0 0 {name=cwp m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 190 0 0 {name=l17 sig_type=std_logic lab=vinp}
-C {lab_pin.sym} 0 250 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {input routing from the pad ring} 60 260 0 0 0.2 0.2 {}
-C {capa.sym} 420 220 0 0 {name=cwn m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 190 0 0 {name=l19 sig_type=std_logic lab=vinn}
-C {lab_pin.sym} 420 250 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {no wire loads on vinp and vinn: the extracted layout carries them} 0 200 0 0 0.2 0.2 {}
