@@ -3,11 +3,6 @@ MIDCA averaging stage alone: amp2 with C3 and C4 fed from a stand-in for amp1
 .include stage_controls.inc
 .include avg_inputs.inc
 
-* The switch drivers and the sampler are the bench's own circuitry, from
-* their schematics, so that the row judges the drawn stage alone.
-.include ../build/xschem/clkdrv.spice
-.include ../build/xschem/sampler.spice
-
 .include supplies.inc
 
 * HELD INPUT

@@ -64,9 +64,9 @@ C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=x}
 C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {out_b path inversion} 900 40 0 0 0.2 0.2 {}
+T {out_b path inversion; MP1 at 3 um so that y rises as fast as xd falls} 900 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP1
-W=1
+W=3
 L=0.3
 nf=1
 mult=1
