@@ -55,6 +55,12 @@ proc via {type u v} {
     pad $type $u $v $cut($type)
 }
 
+# Magic's via4 covers the cut and its metal4 enclosure. Metal5 is at least 1.6 wide.
+proc via4 {u v} {
+    pad m5 $u $v 1.6
+    pad via4 $u $v 1.18
+}
+
 proc place {cell x y orient} {
     box position 0 0
     set inst [getcell $cell $orient]
@@ -144,6 +150,10 @@ set mirror [llength $stack]
 lappend stack {n 10 sp xout vss sparse -1} {p 30 sp xout vdd sparse 1} {n 4 sp vcm init}
 group l2b 2 b np
 group l1b 1 b pn
+# The first l2b switch turns its plate strip up to the init nfet's summing-node
+# strip, as the last l1a switch does at the top. With its input strip there,
+# sp coupled to this half's input alone.
+lset stack [expr {$mirror + 3}] {n 4 l2b in smp full 1}
 
 # pitch: like rings 0.35 apart with wells merged, 2.9 between an nfet and a
 # pfet, and 4.0 across the mirror line to keep the output collectors clear of
@@ -263,7 +273,7 @@ proc plate_wire {c r track column} {
 }
 
 proc summing_node {} {
-    global side rail
+    global side rail edge
     foreach c {1 2} {
         set x [expr {abs([colx $c])}]
         foreach r {1 2} { hwire m4 [expr {$x - 1}] [expr {$x + 1}] [rowy $r] 2 }
@@ -271,9 +281,23 @@ proc summing_node {} {
     }
     hwire m4 [expr {abs([colx 1])}] [expr {abs([colx 2])}] [rowy 1] 2
     hwire m4 [expr {abs([colx 1])}] [expr {abs([colx 2])}] [rowy 2] 2
-    hwire m4 [expr {abs([colx 2])}] [expr {$rail(sp) + 0.22}] 0 0.6
+
+    # The input rail runs between the array and the sp column, and a metal4
+    # crossing coupled it to sp alone. The summing node crosses the rails on
+    # metal5 instead, over a metal4 screen tied to vcm. The screen reaches 8 um
+    # past the metal5 on both sides, as far as the fringe to metal3 spreads.
+    set rise [expr {$edge + 0.3}]
+    set drop [expr {$rail(sp) + 0.6}]
+    hwire m4 [expr {abs([colx 2])}] $rise 0 0.6
+    via4 $rise 0
+    hwire m5 $rise $drop 0 1.6
+    hwire m4 $rail(sp) $drop 0 0.6
+    via4 $drop 0
     via via3 $rail(sp) 0
     tap sp 0
+    # wide metal4 keeps 0.4 from the summing node's pads
+    side_rect m4 [expr {$rise + 0.99}] -8.8 [expr {$rail(vcm) + 0.18}] 8.8
+    via via3 [expr {$rail(vcm) - 0.04}] 0
 }
 
 # BUS
