@@ -119,7 +119,7 @@ proc tap {net x} {
 # STAGES
 set taps [dict create]
 inverter 0.8 0.42 1 1 in x
-inverter 2.1 0.42 3 1 x y
+inverter 2.1 0.42 1 1 x y
 inverter 3.7 1 3 2 y out_b
 inverter 7.5 1 3 2 xd out
 

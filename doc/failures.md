@@ -274,3 +274,51 @@ average loop keeps 81 deg (ss_cold) and 72 deg (ff_hot). The stage
 testbench at tt now reads 0.044%, and 0.026 to 0.076% over the 20 samples
 (`signoff sim signoff/midca.toml stage --corner tt`, before the stages were
 drawn as assembled cells).
+
+## Layout slips in the stages, the sampler and the drivers
+
+- Via4 drawn at its 0.8 um cut gets no cut in Magic's GDS ("no room for
+  contacts"), which left an LVS open in mdac. Magic's via4 is drawn at
+  1.18 um, the cut with its metal4 enclosure, under a metal5 pad of at least
+  1.6 um (met5.1). A pad offset from its metal5 riser left notches under
+  that width, so they are joined by one full-width segment.
+- Metal3 and metal4 wider than 3 um need 0.4 um to other metal of their
+  layer (met3.3d, m4.5ab), not 0.3 um.
+- In mdac the first exit of the summing nodes beside mdac_sw's vip rail
+  added 0.016 fF to sp-vip, and risers 1.1 um from the OTA's x1 and x2
+  coupled about 1 fF into them. The wires now leave from the inner joint of
+  the plate columns, and the risers sit 5.5 um from the axis.
+- In avg the first routing of op ran beside the sp via stack and added
+  0.38 fF op-sp. op now leaves down the fb4 drain strip behind a vss screen.
+- avg_sw couples its summing nodes 0.23 fF to the crossed input and 0.01 fF
+  to the other, which cost 0.021% of stage gain in hold. The avg script adds
+  one metal4 finger under each summing-node run over the other input's
+  riser, which brings the difference to 0.003 fF in the extraction.
+- mdac_sw had the same crossed coupling, 0.288 fF from sp to vip and none
+  to vin: the init switch's sp strip faced the input strip of the first l2b
+  sample switch, and the metal4 summing wire crossed the metal3 input rail,
+  which has no crossed copy. That l2b switch is now turned so that its plate
+  strip faces sp, and sp crosses the rails on metal5 over a metal4 screen on
+  vcm that reaches 8 um past the crossing (Magic counts fringe that far).
+  The difference is now 0.013 fF. Turning the init switch instead moved sp
+  next to the crossed output and was dropped.
+- At L = 0.15 the kit's generator puts the second finger's gate contact of
+  a two-finger nfet on top, in the way of the strips. The sampler's nfet is
+  one 10 um finger.
+- The drawn sampler couples each input 5.7 fF to its C4 node through the
+  finger strips. This is harmless because amp2's summing node is already
+  released when the sampler opens (the channel bench reads 0.001 LSB).
+
+## Driver skew
+
+The drawn clkdrv showed out switching 218 to 455 ps ahead of out_b into the
+amp2 reset switch, with the same skew on the schematic: y rises through the
+1 um pfet MP1 while xd falls through the pass gate. With MP1 at 3 um the
+skew fell to 86 to 134 ps (clkdrv configuration, three corners), but the
+stage testbench at tt read 0.038% instead of 0.027% (scratch rerun of the
+signoff run folder with only MP1 changed in the extracted driver): the
+averaging stage's own error went from -0.008 to -0.015% and the c3s step
+from -0.009 to -0.012%. Each transmission gate then loses its nfet and its
+pfet closer together, and the charge they leave on the summing node
+changes. MP1 stays at 1 um, and the skew is a property of the driver that
+the stage figures include.
