@@ -3,7 +3,7 @@ CELLS := ota cmfb mdac_sw avg_sw sampler comparator refladder bias clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONTROLS := benches/stage_controls.inc benches/channel_controls.inc benches/avg_inputs.inc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/vias.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout plots convert check test crossings clean
@@ -17,7 +17,7 @@ netlists: $(NETLISTS)
 layout: $(LAYOUTS)
 
 # each script draws one cell and writes build/layout/CELL.mag and CELL.gds
-build/layout/%.gds: layout/%.tcl layout/vias.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }

@@ -20,7 +20,7 @@ set xinit -10.4                ;# init line on metal2
 set xinitb -9.3                ;# init_b line on metal3
 set band {vdd 37.5 vss 41.3 vcm 45.1} ;# metal5 lines above the OTA to the CMFB
 
-source [file join [file dirname [info script]] vias.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 proc ota_rect {layer x1 y1 x2 y2} {
     global xota
@@ -41,11 +41,6 @@ proc via4 {x y} {
     rect via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
 }
 
-proc pin {name layer x y index} {
-    rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    label $name c $layer
-    port make $index
-}
 
 # CHILDREN
 box 0 0 0 0

@@ -1,6 +1,7 @@
 set kit sky130::sky130_fd_pr__
-file delete -force avg_sw.mag
-load avg_sw
+set top avg_sw
+file delete -force $top.mag
+load $top
 
 # CELL GEOMETRY
 # The negative half mirrors the positive one about y = 0. From the axis out:
@@ -14,7 +15,7 @@ set rail {vdd 8.0 vss 8.8}
 set controls {rst rst_b smp smp_b fb4 fb4_b c3l c3l_b c3s c3s_b init init_b}
 set xcross {28.0 29.2}               ;# vip and vin cross between the halves
 
-source [file join [file dirname [info script]] vias.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 proc pin {name layer x1 y1 x2 y2 {index 0}} {
     rect $layer $x1 $y1 $x2 $y2
@@ -29,15 +30,6 @@ proc tap {net x} {
 }
 
 # DEVICES
-# one kit cell for each set of parameters
-proc device {name args} {
-    global kit cells
-    if {![info exists cells($name$args)]} {
-        set cells($name$args) [magic::gencell_makecell $kit$name {*}$args]
-        load avg_sw
-    }
-    return $cells($name$args)
-}
 
 # A switch hangs from ytop, its gate contact below towards the control lines
 # and its guard ring tied on the left to its rail. Returns the x of its

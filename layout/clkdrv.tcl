@@ -15,7 +15,7 @@ set track {x 2.1 in 2.65 y 2.65 xd 2.65 out_b 1.0 out 4.8}
 set ynpad [expr {$ytopn + 0.19}]     ;# li gate pads, 0.17 high
 set yppad [expr {$ybotp - 0.405}]
 
-source [file join [file dirname [info script]] vias.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 proc pin {name layer x1 y1 x2 y2 index} {
     rect $layer $x1 $y1 $x2 $y2

@@ -1,6 +1,7 @@
 set kit sky130::sky130_fd_pr__
-file delete -force cmfb.mag
-load cmfb
+set top cmfb
+file delete -force $top.mag
+load $top
 
 # CELL GEOMETRY
 # The negative half mirrors the positive one (x < 0) about x = 0, and u is the
@@ -14,13 +15,8 @@ set yv3 12.2                                        ;# via3 of the top-plate tab
 set capy 13.9                                       ;# capm bottom edge
 set capu {5.5 15.6}                                 ;# sense and refresh cap centres
 
-source [file join [file dirname [info script]] vias.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
-proc pin {name layer x y index} {
-    rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    label $name c $layer
-    port make $index
-}
 
 # a tap on a horizontal line, drawn once every tap of the line is known;
 # a track of one half is keyed by its side
@@ -32,15 +28,6 @@ proc tap {line x} {
 }
 
 # DEVICES
-# one kit cell for each set of parameters
-proc device {name args} {
-    global kit cells
-    if {![info exists cells($name$args)]} {
-        set cells($name$args) [magic::gencell_makecell $kit$name {*}$args]
-        load cmfb
-    }
-    return $cells($name$args)
-}
 
 proc orient {s} { return [expr {$s > 0 ? "0" : "h"}] }
 

@@ -7,7 +7,7 @@
 # every line of it couples equally to sp and sn. The outputs reach the CMFB
 # through metal3 between the OTA's and the CMFB's bottom plates.
 
-source [file join [file dirname [info script]] vias.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 set ysw 55.0                          ;# mdac_sw origin
 set ycm -136.3                        ;# cmfb origin

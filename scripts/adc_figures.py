@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
+from waveforms import WaveformError, edges, run_post, value_at  # noqa: E402
 
 BITS = [f"dout{bit}" for bit in range(10)]
 COLUMNS = ["vin", "track", "valid", "ovr"] + BITS + ["idd"]
@@ -95,17 +95,12 @@ def main():
     one = sys.argv[1:] == ["--single"]
     if sys.argv[1:] and not one:
         sys.exit("usage: adc_figures.py [--single]")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit("adc_figures: SIGNOFF_VDD is not set to a number")
-    try:
-        waves = read_wrdata(os.path.join(folder, "adc.dat"), COLUMNS)
+
+    def compute(waves, vdd):
         found = conversions(waves, vdd)
-        result = single(found) if one else figures(found, waves["idd"])
-    except WaveformError as error:
-        sys.exit(f"adc_figures: {error}")
+        return found, single(found) if one else figures(found, waves["idd"])
+
+    found, result = run_post("adc_figures", "adc.dat", COLUMNS, compute)
     for index, (vin, code, _, _) in enumerate(found, 1):
         print(f"vin{index}_mv = {vin * 1e3:.3f}")
         print(f"code{index} = {code}")

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from stage_figures import SETTLE_BEFORE_EDGE, worst_error_pct  # noqa: E402
-from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
+from waveforms import WaveformError, edges, run_post, value_at  # noqa: E402
 
 COLUMNS = ["res", "v1", "trk", "smp1", "smp2", "c3l"]
 MIN_SPREAD = 0.05
@@ -49,16 +49,7 @@ def slopes(found):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit("avg_figures: SIGNOFF_VDD is not set to a number")
-    try:
-        waves = read_wrdata(os.path.join(folder, "avg.dat"), COLUMNS)
-        gains = slopes(trials(waves, vdd))
-    except WaveformError as error:
-        sys.exit(f"avg_figures: {error}")
+    gains = run_post("avg_figures", "avg.dat", COLUMNS, lambda waves, vdd: slopes(trials(waves, vdd)))
     for index, gain in enumerate(gains, 1):
         print(f"gain_pair{index} = {gain:.6f}")
     print(f"gain_err_pct = {worst_error_pct(gains, nominal=1):.5f}")

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from stage_figures import SETTLE_BEFORE_EDGE, slopes, worst_error_pct  # noqa: E402
-from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
+from waveforms import WaveformError, edges, run_post, value_at  # noqa: E402
 
 COLUMNS = ["x", "v1", "trk", "smp1", "fbc2", "fbc1", "c1a_dn", "c1b_up"]
 
@@ -40,16 +40,7 @@ def trials(waves, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit("mdac_figures: SIGNOFF_VDD is not set to a number")
-    try:
-        waves = read_wrdata(os.path.join(folder, "mdac.dat"), COLUMNS)
-        per_digit = slopes(trials(waves, vdd))
-    except WaveformError as error:
-        sys.exit(f"mdac_figures: {error}")
+    per_digit = run_post("mdac_figures", "mdac.dat", COLUMNS, lambda waves, vdd: slopes(trials(waves, vdd)))
     for digit, (gain, first) in sorted(per_digit.items(), reverse=True):
         name = {1: "p1", 0: "0", -1: "m1"}[digit]
         print(f"gain_d{name} = {gain:.6f}")

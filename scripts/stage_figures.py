@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
+from waveforms import WaveformError, edges, run_post, value_at  # noqa: E402
 
 COLUMNS = ["x", "res", "v1", "trk", "smp1", "fbc2", "c1a_dn", "c1b_up"]
 SETTLE_BEFORE_EDGE = 2e-9
@@ -61,16 +61,7 @@ def worst_error_pct(values, nominal=2):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit("stage_figures: SIGNOFF_VDD is not set to a number")
-    try:
-        waves = read_wrdata(os.path.join(folder, "stage.dat"), COLUMNS)
-        per_digit = slopes(trials(waves, vdd))
-    except WaveformError as error:
-        sys.exit(f"stage_figures: {error}")
+    per_digit = run_post("stage_figures", "stage.dat", COLUMNS, lambda waves, vdd: slopes(trials(waves, vdd)))
     for digit, (gain, raw) in sorted(per_digit.items(), reverse=True):
         name = {1: "p1", 0: "0", -1: "m1"}[digit]
         print(f"gain_d{name} = {gain:.6f}")

@@ -1,5 +1,7 @@
 """Reading ngspice wrdata tables and finding logic edges in them."""
 import math
+import os
+import sys
 
 
 class WaveformError(Exception):
@@ -67,3 +69,20 @@ def edges(wave, threshold, rising):
             share = (threshold - before) / (after - before)
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
+
+
+def run_post(script, filename, names, compute):
+    """compute(waves, vdd) on the bench's wrdata file in $SIGNOFF_DIR.
+
+    A missing supply, an unreadable file or a WaveformError from compute ends
+    the script with a message, so the bench reports no figure.
+    """
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit(f"{script}: SIGNOFF_VDD is not set to a number")
+    try:
+        return compute(read_wrdata(os.path.join(folder, filename), names), vdd)
+    except WaveformError as error:
+        sys.exit(f"{script}: {error}")

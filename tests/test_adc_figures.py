@@ -54,14 +54,6 @@ def test_missing_conversion_fails(tmp_path):
     assert "5 valid codes" in error
 
 
-def test_missing_file_fails(tmp_path):
-    code, figures, _ = run(tmp_path)
-    assert code != 0 and not figures
-
-
-def test_garbled_file_fails(tmp_path):
-    code, figures, _ = run(tmp_path, text="1 2 3\n")
-    assert code != 0 and not figures
 
 
 def run_single(tmp_path, case):

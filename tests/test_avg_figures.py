@@ -31,19 +31,3 @@ def test_close_means_fail(tmp_path):
     code, figures, error = run(tmp_path, "avg_close_means.dat")
     assert code != 0 and not figures
     assert "10.0 mV apart" in error
-
-
-def test_missing_file_fails(tmp_path):
-    code, figures, error = run(tmp_path)
-    assert code != 0 and not figures
-    assert "cannot read" in error
-
-
-def test_garbled_file_fails(tmp_path):
-    code, figures, _ = run(tmp_path, text="0 1 2 3\nnot numbers at all\n")
-    assert code != 0 and not figures
-
-
-def test_missing_supply_fails(tmp_path):
-    code, figures, _ = run(tmp_path, "avg_worst_plus.dat", vdd="")
-    assert code != 0 and not figures

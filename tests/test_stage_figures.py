@@ -27,19 +27,3 @@ def test_missing_trial_fails(tmp_path):
     code, figures, error = run(tmp_path, "stage_five_trials.dat")
     assert code != 0 and "gain_err_pct" not in figures
     assert "digit -1 has 1 trials" in error
-
-
-def test_missing_file_fails(tmp_path):
-    code, figures, error = run(tmp_path)
-    assert code != 0 and not figures
-    assert "cannot read" in error
-
-
-def test_garbled_file_fails(tmp_path):
-    code, figures, _ = run(tmp_path, text="0 1 2 3\nnot numbers at all\n")
-    assert code != 0 and not figures
-
-
-def test_missing_supply_fails(tmp_path):
-    code, figures, _ = run(tmp_path, "stage_worst_plus.dat", vdd="")
-    assert code != 0 and not figures

@@ -21,3 +21,21 @@ proc via3 {x y} {
     rect metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
+
+# a point port with its label
+proc pin {name layer x y index} {
+    rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    label $name c $layer
+    port make $index
+}
+
+# one kit cell for each set of parameters; gencell leaves its new cell open,
+# so the cell being drawn ($top) is loaded again
+proc device {name args} {
+    global kit cells top
+    if {![info exists cells($name$args)]} {
+        set cells($name$args) [magic::gencell_makecell $kit$name {*}$args]
+        load $top
+    }
+    return $cells($name$args)
+}

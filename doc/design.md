@@ -153,18 +153,32 @@ inside its phase, as the stage bench shows.
 ## Layout
 
 The drawn cells are Magic Tcl scripts in `layout/`, one a cell, which place
-the kit's devices and draw their own wires. `make layout` writes
+the kit's devices and draw their own wires. `layout/vias.tcl` holds the
+rect and via procedures that several scripts source. `make layout` writes
 `build/layout/CELL.gds`, and each drawn cell has its own configuration of
 kind analog in `signoff/` (DRC, LVS, extraction and one row on the cell).
-Every converter testbench simulates the extracted netlist of a drawn cell
-through its `layout` key in `signoff/midca.toml`.
+The two stages place the drawn ota, cmfb and switch cell as instances and
+draw the wires between them. The converter testbenches simulate the flat
+extraction of mdac, avg, sampler and the 23 clkdrv instances through their
+`layout` keys in `signoff/midca.toml`; the loop and OTA testbenches
+simulate the extracted ota, cmfb and switch cells on their own.
 
-| cell | size (um) | area (um2) | pictured in |
-|---|---|---|---|
-| mdac_sw | 168.5 x 88.8 | 14967 | `doc/layout_mdac_sw.png` |
-| avg_sw | 96.0 x 95.7 | 9189 | `doc/layout_avg_sw.png` |
-| ota | 68.6 x 114.4 | 7848 | `doc/layout_ota.png` |
-| cmfb | 48.0 x 20.7 | 992 | `doc/layout_cmfb.png` |
+| cell | size (um) | area (um2) | own row | pictured in |
+|---|---|---|---|---|
+| mdac | 168.5 x 229.3 | 38639 | mean of the two residues against two, stage alone | `doc/layout_mdac.png` |
+| avg | 247.9 x 95.7 | 23729 | averaged residue against the mean of its inputs, stage alone | `doc/layout_avg.png` |
+| mdac_sw | 168.5 x 88.8 | 14967 | closed unity-gain reset (and the planted layout fault) | `doc/layout_mdac_sw.png` |
+| avg_sw | 96.0 x 95.7 | 9189 | closed unity-gain reset | `doc/layout_avg_sw.png` |
+| ota | 68.6 x 114.4 | 7848 | A0 with the drawn CMFB | `doc/layout_ota.png` |
+| cmfb | 48.0 x 20.7 | 992 | closed init switch from cmc to vbcm | `doc/layout_cmfb.png` |
+| sampler | 13.2 x 21.3 | 281 | closed resistance, 0.6 to 1.2 V | `doc/layout_sampler.png` |
+| clkdrv | 8.6 x 7.6 | 66 | slowest edge into the amp2 reset gates | `doc/layout_clkdrv.png` |
+
+The two stages take 0.062 mm2 against the plan's 0.05 mm2 for the drawn
+core, and the cells inside them 0.042 mm2. mdac stacks mdac_sw, the OTA and
+the CMFB on one axis, which leaves most of the width beside the OTA empty;
+a placement with the OTA turned under mdac_sw would bring the pair near
+0.05 mm2. With the sampler and the 23 drivers the drawn part is 0.064 mm2.
 
 - mdac_sw places the eight 0.25 pF halves of C1 and C2 in a 4 x 2
   common-centroid core with a ring of dummies tied to vss. Each half has one
@@ -188,3 +202,16 @@ through its `layout` key in `signoff/midca.toml`.
   couplings cancel by construction (2.51 against 2.48 fF, and 6.60 against
   6.58 fF). avg_sw has the same copies of its c3s switch, which keep the
   released C3 plate from moving the held residue.
+- mdac places mdac_sw, amp1 and its CMFB on one axis. The summing nodes
+  leave from the inner joint of the plate columns, cross the reference and
+  input rails on metal5 over a metal4 screen tied to vcm, and reach the OTA
+  inputs 5.5 um from the axis.
+- avg places the CMFB, amp2 turned by 90 degrees and avg_sw on one axis.
+  The summing nodes run on metal5 between the control lines, and one
+  metal4 finger under each run, over the other input's riser, matches
+  avg_sw's coupling to the crossed input with the same coupling to the
+  direct one (0.42 against 0.44 fF).
+- sampler mirrors its two transmission gates about the axis, with trk and
+  trk_b shared below them and tapped at mirrored places.
+- clkdrv has one column a stage between full-width rails, with the input on
+  the left edge and both outputs on the right.
