@@ -31,9 +31,10 @@ vinn_src inn_src 0 pwl(0 {vcm+0.28525}
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
-* KLU is faster here than the default solver. A 4 ns step limit keeps every
-* clk edge, which is no breakpoint.
+* KLU is faster here than the default solver. An 8 ns step limit samples
+* every half period of clk at least twice, so no edge is lost; 4 ns gave the
+* same codes and figures in twice as many steps at 25 kS/s.
 .options method=gear klu
-.tran 1n 172.5u 0 4n
+.tran 1n 172.5u 0 8n
 
 .end
