@@ -32,8 +32,8 @@ rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
 * KLU is faster here than the default solver. An 8 ns step limit samples
-* every half period of clk at least twice, so no edge is lost; 4 ns gave the
-* same codes and figures in twice as many steps at 25 kS/s.
+* every half period of clk at least twice, so no edge is lost. 4 ns gave the
+* same codes and figures with 27% more time points.
 .options method=gear klu
 .tran 1n 172.5u 0 8n
 
