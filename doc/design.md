@@ -111,6 +111,21 @@ side, 0.03% of the 0.6 V reference. The switched capacitors draw charge
 from the reference only at the edges of p2 and p3, and the 100 pF of
 decoupling in the testbenches supplies it.
 
+## Switches and drivers
+
+Every switch is a transmission gate of LVT devices, its nfet on the control
+and its pfet on the complement from the same `clkdrv`. The driver's out
+leads out_b by 0.22 to 0.46 ns into the largest switch (clkdrv
+configuration), so each gate loses its nfet channel first. Drivers with
+matched edges read a larger stage gain error (see the design failures), so
+the skew is kept.
+
+c3s is the one switch that opens while its stage is in feedback, so the part
+of its channel charge that reaches amp2's summing node stays on C4. It is a
+quarter of the size of the other summing-node switches (pfet 3/0.35 um, nfet
+1.5/0.15 um), about 1.6 kohm at ss_cold, which with C3 is a pole near
+200 MHz.
+
 ## OTA
 
 Both stages use the same two-stage fully differential Miller OTA (`ota`).
