@@ -123,12 +123,18 @@ lcm2 d2 k2 1e12
 .nodeset v(v1_p)={vcm} v(v1_n)={vcm} v(s1_p)={vcm} v(s1_n)={vcm}
 .nodeset v(res_p)={vcm} v(res_n)={vcm} v(s2_p)={vcm} v(s2_n)={vcm}
 
-* The OTAs' own nodes start near their bias points. Without these guesses every
-* operating point needs gmin stepping, and at ss_cold it can fail outright.
-.nodeset v(xamp1.x1)={vdd-0.65} v(xamp1.x2)={vdd-0.65} v(xamp1.xref)={vdd-0.65} v(xamp1.pb)={vdd-0.7} v(xamp1.dx)={vdd-0.7}
-.nodeset v(xamp1.tail)=0.32 v(xamp1.c1)=0.58 v(xamp1.c2)=0.58 v(xamp1.vcas)=1.15 v(xamp1.vt)=0.64 v(xamp1.vgz)={vdd-0.45}
-.nodeset v(xamp2.x1)={vdd-0.65} v(xamp2.x2)={vdd-0.65} v(xamp2.xref)={vdd-0.65} v(xamp2.pb)={vdd-0.7} v(xamp2.dx)={vdd-0.7}
-.nodeset v(xamp2.tail)=0.32 v(xamp2.c1)=0.58 v(xamp2.c2)=0.58 v(xamp2.vcas)=1.15 v(xamp2.vt)=0.64 v(xamp2.vgz)={vdd-0.45}
+* The OTAs' own nodes start near their bias points, which move with the bias
+* setting (tt values at full and quarter bias). Without these guesses every
+* operating point needs gmin stepping, and at quarter bias one can fail outright.
+.nodeset v(xamp1.x1)={vdd-0.65+0.12*slow} v(xamp1.x2)={vdd-0.65+0.12*slow} v(xamp1.xref)={vdd-0.65+0.12*slow} v(xamp1.pb)={vdd-0.66+0.12*slow} v(xamp1.dx)={vdd-0.66+0.13*slow}
+.nodeset v(xamp1.tail)={0.34+0.05*slow} v(xamp1.c1)=0.59 v(xamp1.c2)=0.59 v(xamp1.vcas)={1.21-0.08*slow} v(xamp1.vt)={0.635-0.065*slow} v(xamp1.vgz)={vdd-0.42+0.07*slow} v(xamp1.ta)={0.55+0.16*slow}
+.nodeset v(xamp2.x1)={vdd-0.65+0.12*slow} v(xamp2.x2)={vdd-0.65+0.12*slow} v(xamp2.xref)={vdd-0.65+0.12*slow} v(xamp2.pb)={vdd-0.66+0.12*slow} v(xamp2.dx)={vdd-0.66+0.13*slow}
+.nodeset v(xamp2.tail)={0.34+0.05*slow} v(xamp2.c1)=0.59 v(xamp2.c2)=0.59 v(xamp2.vcas)={1.21-0.08*slow} v(xamp2.vt)={0.635-0.065*slow} v(xamp2.vgz)={vdd-0.42+0.07*slow} v(xamp2.ta)={0.55+0.16*slow}
+
+* The bias diodes start from their own currents too: from 0 V at quarter bias
+* Newton does not reach them and every operating point falls back to gmin.
+.nodeset v(ib1)={0.72-0.09*slow} v(ib2)={0.72-0.09*slow} v(vbcm)={0.72-0.09*slow}
+.nodeset v(ib_hi)={0.73-0.09*slow} v(ib_lo)={0.73-0.09*slow}
 
 * Capacitor plates between open switches have no DC path, and without one the
 * operating point falls back to gmin and source stepping, which take minutes or

@@ -112,5 +112,26 @@ testbench (scratch reruns of signoff's run folder at ff_lv_hot) splits the
   0.705 V against vbcm 0.728 V, first-stage outputs near 1.09 V).
 
 The transfer is therefore nonlinear in a way that depends on the digit and
-on the sign of the residue, at fast transistors and the low supply. Its
-cause has not been found yet, and the row stays on the open list.
+on the sign of the residue, at fast transistors and the low supply.
+
+A further set of scratch reruns of the stage testbench at ff_lv_hot, one
+change at a time, on the commits of the drawn stages (between 4132485 and
+0a93323; their run folders were not kept), found the mechanism:
+
+- driving the gates of the low-threshold transmission gates that pass
+  signals near 0.9 V from a 1.98 V rail while the rest of the circuit stays
+  at 1.62 V brings the error to 0.003%. For amp1 these are smp1, fbc1 and
+  fbc2; for amp2 smp2, fb4, c3l and c3s, with c3s the largest share;
+- with a 1.62 V rail, a gate passing 0.9 V has about 0.7 V from gate to
+  source on each of its two devices, so its on-resistance and channel
+  charge depend on the signal, which fits the digit- and sign-dependent
+  error above;
+- an ideal OTA gain, ideal bias and ideal reference each leave the error
+  where it is, so the OTAs, the bias and the ladder are not its cause;
+- tying each switch's bodies to its source side brings the error to
+  0.131% at ff_lv_hot but raises it at tt from 0.022% to 0.048%.
+
+The architecture allows bodies tied to the signal side or bootstrapped
+gates for these switches. The schematics have the bodies on the rails.
+Bootstrapping the gates of these seven switches has not been tried yet, and
+the row stays on the open list.

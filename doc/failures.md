@@ -141,6 +141,20 @@ the drawn mdac_sw (whose off copies of the reset pair add junctions to the
 summing nodes) the old deck's operating point failed at ss_cold and quarter
 bias, which the shunt also cures.
 
+With every cell of the stages drawn and extracted, the clean-clone run at tt
+and quarter bias lost four of its six margins: Newton failed from the node
+sets at every operating point, gmin stepping took over, and at the fourth
+state a transient operating point settled with the output common mode off
+vcm, so the deck printed no margin. Two guesses were off at quarter bias:
+the OTAs' inner nodes, set for full bias, and the bias diodes ib1, ib2,
+vbcm, ib_hi and ib_lo, which had no guess at all (found by removing node
+sets group by group from a deck that had every node set from a converged
+solution). Those node sets now move with the bias setting. At tt both
+settings find every operating point by Newton and the deck takes 40 s;
+ff_hot (quarter bias) and ss_cold (both settings) still fall back to gmin
+stepping, which converges, and take 2.0 and 3.5 minutes (signoff sim of the
+loop bench, one corner at a time).
+
 ## Indirect compensation resonated
 
 Compensation into the cascode source, as in the first cut, gave complex
