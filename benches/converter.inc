@@ -27,6 +27,13 @@ clt track 0 10f
 
 * RECORD
 .control
+* With any XSPICE A device in the circuit ngspice cuts the truncation error
+* tolerance trtol from 7 to 1 for every device. The A devices here are the
+* bridges and the sequencer, which hold no analog state, so the transistors
+* keep the default of 7 that the stage and loop benches use. At 1 the first
+* 10 us of the adc bench took 1.6 times as long (6730 against 3789 accepted
+* points at tt).
+set xtrtol=7
 save v(vinp) v(vinn) v(track) v(valid) v(ovr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) i(vdd)
 run
 let vin = v(vinp) - v(vinn)

@@ -61,16 +61,6 @@ proc fet {s type u gate} {
     return [list [expr {$u-$strip}] [expr {$u+$strip}]]
 }
 
-# strip up to its track
-proc strip {s u net} {
-    global ytop track
-    set x [expr {$s*$u}]
-    set y [dict get $track $net]
-    rect metal1 [expr {$x-0.115}] [expr {$ytop-0.3}] [expr {$x+0.115}] [expr {$y+0.16}]
-    via1 $x $y
-    tap $s/$net $x
-}
-
 # transmission gate: devices from the axis out, net a on their inner strips
 proc tgate {s devices control a b} {
     foreach {type u} $devices {

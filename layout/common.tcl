@@ -39,3 +39,15 @@ proc device {name args} {
     }
     return $cells($name$args)
 }
+
+# a switch's source or drain strip of side s at distance u from the axis, up
+# from the cell's top row ytop to the track of its net, tapped there by the
+# cell's own tap procedure
+proc strip {s u net} {
+    global ytop track
+    set x [expr {$s*$u}]
+    set y [dict get $track $net]
+    rect metal1 [expr {$x-0.115}] [expr {$ytop-0.3}] [expr {$x+0.115}] [expr {$y+0.16}]
+    via1 $x $y
+    tap $s/$net $x
+}

@@ -66,16 +66,6 @@ proc fet {s type u gate} {
     return $strips
 }
 
-# strip up to its track
-proc strip {s u net} {
-    global ytop track
-    set x [expr {$s*$u}]
-    set y [dict get $track $net]
-    rect metal1 [expr {$x-0.115}] [expr {$ytop-0.3}] [expr {$x+0.115}] [expr {$y+0.16}]
-    via1 $x $y
-    tap $s/$net $x
-}
-
 # HALVES
 # The input takes the outer strips of the pfet and the inner one of the
 # nfet, and C4 the middle of the pfet and the outer strip of the nfet.

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from stage_figures import SETTLE_BEFORE_EDGE, slopes, worst_error_pct  # noqa: E402
+from stage_figures import SETTLE_BEFORE_EDGE, print_gains, slopes  # noqa: E402
 from waveforms import WaveformError, edges, run_post, value_at  # noqa: E402
 
 COLUMNS = ["x", "v1", "trk", "smp1", "fbc2", "fbc1", "c1a_dn", "c1b_up"]
@@ -41,13 +41,7 @@ def trials(waves, vdd):
 
 def main():
     per_digit = run_post("mdac_figures", "mdac.dat", COLUMNS, lambda waves, vdd: slopes(trials(waves, vdd)))
-    for digit, (gain, first) in sorted(per_digit.items(), reverse=True):
-        name = {1: "p1", 0: "0", -1: "m1"}[digit]
-        print(f"gain_d{name} = {gain:.6f}")
-        print(f"v1a_gain_d{name} = {first:.6f}")
-    print(f"gain_err_pct = {worst_error_pct(g for g, _ in per_digit.values()):.5f}")
-    print(f"v1a_gain_err_pct = {worst_error_pct(f for _, f in per_digit.values()):.5f}")
-
+    print_gains(per_digit, "v1a")
 
 if __name__ == "__main__":
     main()

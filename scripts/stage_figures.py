@@ -60,14 +60,19 @@ def worst_error_pct(values, nominal=2):
     return max(abs(gain / nominal - 1) * 100 for gain in values)
 
 
-def main():
-    per_digit = run_post("stage_figures", "stage.dat", COLUMNS, lambda waves, vdd: slopes(trials(waves, vdd)))
-    for digit, (gain, raw) in sorted(per_digit.items(), reverse=True):
+def print_gains(per_digit, second):
+    """Print each digit's gain and its second figure, named second, then both worst errors."""
+    for digit, (gain, other) in sorted(per_digit.items(), reverse=True):
         name = {1: "p1", 0: "0", -1: "m1"}[digit]
         print(f"gain_d{name} = {gain:.6f}")
-        print(f"raw_gain_d{name} = {raw:.6f}")
+        print(f"{second}_gain_d{name} = {other:.6f}")
     print(f"gain_err_pct = {worst_error_pct(g for g, _ in per_digit.values()):.5f}")
-    print(f"raw_gain_err_pct = {worst_error_pct(r for _, r in per_digit.values()):.5f}")
+    print(f"{second}_gain_err_pct = {worst_error_pct(o for _, o in per_digit.values()):.5f}")
+
+
+def main():
+    per_digit = run_post("stage_figures", "stage.dat", COLUMNS, lambda waves, vdd: slopes(trials(waves, vdd)))
+    print_gains(per_digit, "raw")
 
 
 if __name__ == "__main__":

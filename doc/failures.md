@@ -336,3 +336,28 @@ from -0.009 to -0.012%. Each transmission gate then loses its nfet and its
 pfet closer together, and the charge they leave on the summing node
 changes. MP1 stays at 1 um, and the skew is a property of the driver that
 the stage figures include.
+
+## Whole-converter bench time on the drawn core
+
+With every cell of the stages drawn and extracted and an 8 ns step limit,
+the adc bench took 37.9, 39.4 and 39.9 minutes at tt, ss_cold and ff_hot,
+the three corners run together with nothing else on a machine of 8 AMD EPYC
+(family 23, 2.0 GHz) cores, against the 10 minute budget (wall-clock time of
+`signoff sim` with a copy of `signoff/midca.toml` under another name, one
+corner each, on commit 0c5ac40). Earlier figures on this bench came from
+another machine and do not compare. Counting time points over the first 6 us
+showed where they go: idle clk periods take 5 points each, and 45% of all
+points fall in the first 2 ns after the switch control edges, where the
+drivers and switches move.
+
+The one cause in the deck was ngspice itself: with any XSPICE A device in
+the circuit it cuts trtol from 7 to 1 for every device. The bridges and the
+sequencer hold no analog state, so `benches/converter.inc` sets xtrtol back
+to 7, the default of every other transistor bench. The same three runs then
+took 21.4, 24.3 and 22.1 minutes, with the same six codes at each corner and
+figures within 0.003 LSB of line error, 0.002% of gain error and 0.03 uA of
+supply current of the runs at 1. Over the first 10 us at tt, 1 ns bridge
+edges instead of 200 ps changed the Newton iterations by 0.2%, and the
+trapezoidal method saved 20% of them; neither was kept. The bench still
+misses its 10 minutes on this machine.
+
