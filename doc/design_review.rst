@@ -33,7 +33,7 @@ Status says whether that test or run exists and passes today.
        before its left-plate switch (``c3l``), so the injection is a
        constant offset.
      - stage bench, every corner and the 20-sample mismatch run
-     - met: 0.045, 0.067 and 0.017% at tt, ss_cold and ff_hot, 0.021 to 0.0997% over 20 mismatch samples (little margin, see the design failures)
+     - met: 0.019, 0.039 and 0.0037% at tt, ss_cold and ff_hot, 0.010 to 0.041% over 20 mismatch samples (clean-clone CI run of commit e0a8585, drawn core)
    * - R2
      - A standard transmission gate at 0.9 V, ss_cold and 1.62 V is about
        65 kohm, which puts a pole inside the reset loop and starves the
@@ -159,7 +159,7 @@ Status says whether that test or run exists and passes today.
        deck keeps ngspice's default tolerances. A comparison with tighter
        tolerances has not been run.
      - adc bench run times, recorded in the README
-     - met: 9.3, 8.7 and 9.9 minutes at tt, ss_cold and ff_hot, the three corners run together with nothing else on the machine (tanh clock without breakpoints, KLU)
+     - missed: 21.4, 24.3 and 22.1 minutes at tt, ss_cold and ff_hot on commit e0a8585, the three corners run together with nothing else on a machine of 8 EPYC cores at 2.0 GHz (drawn core, tanh clock without breakpoints, KLU, trtol 7); 9.3, 8.7 and 9.9 minutes on commit bc1b98b, before the stages were drawn, on a machine that was not recorded (see the design failures)
    * - E3
      - While rst_n is low phi_a is held high, so the CMFB's sense caps are
        never refreshed. After power-up they can hold the outputs, and

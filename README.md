@@ -30,84 +30,101 @@ resolves one redundant digit in {-1, 0, +1} from two comparators at
                                                                      clkdrv -> every switch
 ```
 
-The leaf cells are xschem schematics in `xschem/`, and ota, cmfb, mdac_sw
-and avg_sw are also drawn in Magic by the scripts in `layout/`. The two
-stages, the analog core `core` and the top level `midca` are SPICE in
-`spice/`. The sequencer is in `rtl/` and runs
-in ngspice's d_cosim (Icarus) in the transistor benches. The cells, their
-ports and the phase timing are described in `doc/design.md`.
+The leaf cells are xschem schematics in `xschem/`. The OTA, CMFB, both
+switch cells, the sampler, the switch driver and the two stages built from
+them (mdac and avg) are also drawn in Magic by the scripts in `layout/`.
+The analog core `core` and the top level `midca` are SPICE in `spice/`.
+The sequencer is in `rtl/` and runs in ngspice's d_cosim (Icarus) in the
+transistor benches. The cells, their ports and the phase timing are
+described in `doc/design.md`.
 
 ## Results
 
 All figures below come from one `.ci/run` (`make check`, that is `signoff
-run` on every configuration in `signoff/`) of commit 3166fb8 in a clean
+run` on every configuration in `signoff/`) of commit e0a8585 in a clean
 clone with an empty HOME, which ended with SIGNOFF OPEN for `midca` (only
-the open list failing) and SIGNOFF PASS for the four drawn cells. The
-commits after it change only documents and two docstrings.
+the open list failing) and SIGNOFF PASS for each of the eight drawn cells.
+The commits after it change only documents and add one row to the open
+list.
 
-The cells ota, cmfb, mdac_sw and avg_sw are drawn in Magic, and every
-converter testbench simulates their extracted netlists. The sampler,
-comparators, reference ladder, bias and switch drivers are simulated from
-their schematics with estimated wire loads. The model rows are not built
-yet.
+The stage, adc, power-up and channel testbenches simulate the flat
+extraction of the drawn mdac, avg and sampler and of the 23 drawn switch
+drivers. The loop and OTA testbenches simulate the extracted OTA, CMFB and
+switch cells, and the switch testbench the extracted switch cells and
+sampler. The comparators, the reference ladder and the bias are simulated
+from their schematics, so the start-up and line rows are schematic figures. The
+wires that join the blocks at the core level are neither drawn nor
+estimated. The model rows are not built yet.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| averaged stage gain error (%) | <= 0.1 | 0.0447 | 0.0665 | 0.0171 |
-| DC codes from the end-point line (LSB) | <= 2 | 0.628 | 0.381 | 0.627 |
-| DC codes from the ideal code (LSB) | <= 8 | 1 | 0 | 1 |
-| offset, reported (LSB) |  | 7.0e-05 | 6.5e-05 | 7.2e-05 |
-| gain error against the reference, reported (%) |  | 0.0335 | 0.0306 | 0.0347 |
-| supply current at 100 kS/s, transistors only (mA) | <= 0.7 | 0.422 |  |  |
-| supply current at 25 kS/s, transistors only, stretch (mA) | <= 0.25 | 0.115 |  |  |
-| bias start-up after vdd crosses 1.62 V, both settings (us) | <= 5 | 0 | 0 | 0 |
-| reset switch at vcm (ohm) | <= 1000 | 188 | 783 | 122 |
-| sampler switch, 0.6 to 1.2 V (ohm) | <= 1000 | 275 | 932 | 172 |
-| bias output spread, 1.62 to 1.98 V, both settings (%) | <= 1 | 0.31 to 0.423 | 0.462 to 0.819 | 0.282 to 0.692 |
-| held input moved by an overloaded channel (LSB) | <= 0.5 | 0.00591 | 0.00221 | 0.00334 |
-| first code after a supply ramp from 0 V (LSB) | <= 8 | 0 | 0 | 0 |
-| OTA DC gain over +/-0.6 V of output (dB) | >= 80 | 85.8 | 85.2 | 81.3 |
-| phase margin amp1_sample, both settings (deg) | >= 55 | 76.5 to 78.3 | 79.7 to 82.9 | 72.1 to 74.2 |
-| phase margin amp1_amplify, both settings (deg) | >= 55 | 79.7 to 80.4 | 81.9 to 83.7 | 77.4 to 79 |
-| phase margin amp1_cm, both settings (deg) | >= 55 | 67.1 to 78.6 | 72.2 to 84.7 | 62.1 to 73.4 |
-| phase margin amp2_sample, both settings (deg) | >= 55 | 64.5 to 65.7 | 69.4 to 71.4 | 59.9 to 61.7 |
-| phase margin amp2_average, both settings (deg) | >= 55 | 76.3 to 77.9 | 81.2 to 83.4 | 72.1 to 74.8 |
-| phase margin amp2_cm, both settings (deg) | >= 55 | 66.8 to 78.7 | 72.3 to 85.1 | 61.6 to 73.6 |
-| averaged stage gain error, 20 mismatch samples at tt (%) | <= 0.1 | 0.021 to 0.09969 | | |
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| averaged stage gain error (%) | `stage_gain` | <= 0.1 | 0.0187 | 0.03891 | 0.00371 |
+| DC codes from the end-point line (LSB) | `dc_linearity` | <= 2 | 0.869 | 0.3781 | 0.3732 |
+| DC codes from the ideal code (LSB) | `function` | <= 8 | 1 | 0 | 0 |
+| DC codes from the ideal code, tt run (LSB) | `function_tt` | <= 8 | 1 |  |  |
+| offset, reported (LSB) | `dc_offset` |  | 1.936e-05 | 2.49e-05 | 9.057e-06 |
+| gain error against the reference, reported (%) | `dc_gain_error` |  | 0.03443 | 0.03265 | 0.03499 |
+| supply current at 100 kS/s, transistors only (mA) | `supply_current` | <= 0.7 | 0.4219 |  |  |
+| supply current at 25 kS/s, transistors only, stretch (mA) | `supply_current_25k` | <= 0.25 | 0.1155 |  |  |
+| bias start-up after vdd crosses 1.62 V, both settings (us) | `startup` | <= 5 | 0 | 0 | 0 |
+| reset switch closed at vcm (ohm) | `switch_reset` | <= 1000 | 187.7 | 783.1 | 121.8 |
+| sampler switch closed, 0.6 to 1.2 V (ohm) | `switch_sampler` | <= 1000 | 262 | 928.9 | 163.6 |
+| bias output spread, 1.62 to 1.98 V, both settings (%) | `bias_line` | <= 1 | 0.3105 to 0.423 | 0.4619 to 0.8195 | 0.2815 to 0.6917 |
+| held input moved by an overloaded channel (LSB) | `channel_change` | <= 0.5 | 0.001814 | 0.0002952 | 0.001287 |
+| first code after a supply ramp from 0 V (LSB) | `powerup` | <= 8 | 0 | 0 | 0 |
+| OTA DC gain over +/-0.6 V of output (dB) | `ota_gain` | >= 80 | 85.83 | 85.19 | 81.33 |
+| phase margin amp1_sample, both settings (deg) | `pm_amp1_sample` | >= 55 | 76.36 to 78.18 | 79.62 to 82.83 | 71.94 to 74.04 |
+| phase margin amp1_amplify, both settings (deg) | `pm_amp1_amplify` | >= 55 | 79.81 to 80.38 | 82.63 to 83.78 | 77.37 to 78.96 |
+| phase margin amp1_cm, both settings (deg) | `pm_amp1_cm` | >= 55 | 67.14 to 78.59 | 72.23 to 84.68 | 62.13 to 73.46 |
+| phase margin amp2_sample, both settings (deg) | `pm_amp2_sample` | >= 55 | 64.64 to 65.81 | 69.61 to 71.59 | 60 to 61.89 |
+| phase margin amp2_average, both settings (deg) | `pm_amp2_average` | >= 55 | 76.26 to 77.88 | 81.33 to 83.44 | 71.97 to 74.72 |
+| phase margin amp2_cm, both settings (deg) | `pm_amp2_cm` | >= 55 | 66.65 to 78.6 | 72.29 to 85.04 | 61.47 to 73.48 |
+| averaged stage gain error, 20 mismatch samples at tt (%) | `stage_gain_mismatch` | <= 0.1 | 0.01039 to 0.04057 | | |
 
-The six codes are 25, 331, 626, 999, 173 and 813 at tt and ff_hot and 25,
-332, 626, 999, 173 and 813 at ss_cold, against the ideal 25, 332, 626, 999,
+The six codes are 25, 332, 627, 999, 173 and 813 at tt and 25, 332, 626,
+999, 173 and 813 at ss_cold and ff_hot, against the ideal 25, 332, 626, 999,
 173 and 813 of the inputs -0.5705, -0.2113, +0.1337 and +0.5705 V at
-100 kS/s and -0.3971 and +0.3523 V at 25 kS/s. The supply current is that of
+100 kS/s and -0.3971 and +0.3523 V at 25 kS/s. At ss_cold the adc bench
+found its operating point only by ngspice's transient fallback, which
+signoff notes; its codes are ideal there. The supply current is that of
 the transistor circuit. The sequencer runs in d_cosim there, so its current
 is not included, and the flow that would estimate it is not set up yet. The
 reference ladder draws about 1.5 uA from vrefp to vrefn at tt, which is the
 reference input current apart from the charge that the switched capacitors
 take at the phase edges.
 
-The 20-sample stage run meets its row with very little margin (see the
-design failures on the averaged gain spread). A drawn cell has its own
-configuration, which passes DRC, LVS and one row on the cell:
+A drawn cell has its own configuration, which passes DRC, LVS and one row
+on the cell:
 
-| cell | size (um) | own row |
-|---|---|---|
-| ota | 68.6 x 114.4 | A0 of the extracted OTA with the extracted CMFB |
-| cmfb | 48.0 x 20.7 | closed resistance of the init switch |
-| mdac_sw | 168.5 x 88.8 | closed unity-gain reset, planted layout fault caught by LVS |
-| avg_sw | 96.0 x 95.7 | closed unity-gain reset |
+| cell | size (um) | area (um2) | own row |
+|---|---|---|---|
+| mdac | 168.5 x 229.3 | 38639 | mean of the two residues against two, stage alone |
+| avg | 247.9 x 95.7 | 23729 | averaged residue against the mean of its inputs, stage alone |
+| mdac_sw | 168.5 x 88.8 | 14967 | closed unity-gain reset; planted layout fault caught by LVS |
+| avg_sw | 96.0 x 95.7 | 9189 | closed unity-gain reset |
+| ota | 68.6 x 114.4 | 7848 | A0 of the extracted OTA with the extracted CMFB |
+| cmfb | 48.0 x 20.7 | 992 | closed init switch from cmc to vbcm |
+| sampler | 13.2 x 21.3 | 281 | closed resistance, 0.6 to 1.2 V |
+| clkdrv | 8.6 x 7.6 | 66 | slowest edge into the amp2 reset gates |
 
-The two OTAs, two CMFBs and the two switch cells take 0.042 mm2 against the
-plan's 0.05 mm2 for the drawn core; the stages are not yet assembled as
-drawn cells.
+The two stages take 0.062 mm2 against the plan's 0.05 mm2 for the drawn
+core, and with the sampler and the 23 drivers the drawn part is 0.064 mm2
+(see the layout notes in `doc/design.md`).
 
-The whole-converter bench ran in 9.3, 8.7 and 9.9 minutes at tt, ss_cold
-and ff_hot when the three corners ran together with nothing else on the
-machine (wall-clock time of `signoff sim ... adc --corner C`, measured on commit
-bc1b98b, which has the reworked OTA and the drawn switch cells, before the
-switch drivers were lengthened). Its clock is a tanh of a sine with 0.7 ns edges, which has no
-breakpoints, and the deck uses KLU. d_cosim reports that the analog time
-stepped back behind Icarus by up to 0.3 ns at 13 to 25 points of a run; the
-codes are unaffected.
+`make crossings` ran every block's shortest bench at the four crossings of
+the ranges that the locked corners leave out (`doc/crossings.md`). Two rows
+miss there and are on the open list: the stage gain error reaches 0.168%
+at ff, 1.62 V and 85 C, from the low gate drive of the transmission gates
+that pass signals near 0.9 V, and the OTA gain is 78.6 dB at the same
+crossing.
+
+The whole-converter bench took 21.4, 24.3 and 22.1 minutes at tt, ss_cold
+and ff_hot when the three corners ran together with nothing else on a
+machine of 8 AMD EPYC cores at 2.0 GHz (wall-clock time of `signoff sim
+... adc --corner C`, commit e0a8585), against a budget of 10 minutes a
+corner, which it misses on that machine (see the design failures). Its clk
+is a tanh of a sine with 0.7 ns edges, which has no breakpoints, the deck
+uses KLU and keeps ngspice's default trtol of 7 beside the digital bridges.
 
 ## Use
 
@@ -120,11 +137,13 @@ make check      # tests, then signoff run on every configuration in signoff/
 
 Both need `signoff`, the project's sign-off tool, which is installed on the
 machine. `make convert` runs `signoff sim signoff/midca.toml adc --corner tt`,
-which takes about 7 to 10 minutes on one thread. It prints the six codes on
+which took 21 minutes at tt on the machine above while the other two
+corners ran beside it. It prints the six codes on
 the line that starts with `adc tt:` (`code1` to `code6` beside `ideal1` to
 `ideal6`), and leaves the run's deck, log and waveforms under
-`build/signoff/midca.sim.adc/`. `make check` took 19 minutes on eight cores in
-the clean-clone run of this commit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+`build/signoff/midca.sim.adc/`. `make check` took 65 minutes on that machine
+in the clean-clone run of commit e0a8585, against the 30 minutes that CI
+aims at. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the open list in `signoff/pending`, which
 `make check` prints. The other tools (ngspice, xschem, Magic, Netgen, KLayout,
 Icarus, Yosys and the SKY130 PDK under `$PDK_ROOT`) come with the machine,

@@ -168,8 +168,8 @@ inside its phase, as the stage bench shows.
 ## Layout
 
 The drawn cells are Magic Tcl scripts in `layout/`, one a cell, which place
-the kit's devices and draw their own wires. `layout/vias.tcl` holds the
-rect and via procedures that several scripts source. `make layout` writes
+the kit's devices and draw their own wires. `layout/common.tcl` holds the
+rect, via, pin, device and strip procedures that the scripts source. `make layout` writes
 `build/layout/CELL.gds`, and each drawn cell has its own configuration of
 kind analog in `signoff/` (DRC, LVS, extraction and one row on the cell).
 The two stages place the drawn ota, cmfb and switch cell as instances and

@@ -288,6 +288,9 @@ average loop keeps 81 deg (ss_cold) and 72 deg (ff_hot). The stage
 testbench at tt now reads 0.044%, and 0.026 to 0.076% over the 20 samples
 (`signoff sim signoff/midca.toml stage --corner tt`, before the stages were
 drawn as assembled cells).
+With the stages, sampler and drivers drawn and extracted, the clean-clone
+CI run of commit e0a8585 reads 0.019% at tt and 0.010 to 0.041% over the 20
+samples.
 
 ## Layout slips in the stages, the sampler and the drivers
 
@@ -345,19 +348,18 @@ the three corners run together with nothing else on a machine of 8 AMD EPYC
 (family 23, 2.0 GHz) cores, against the 10 minute budget (wall-clock time of
 `signoff sim` with a copy of `signoff/midca.toml` under another name, one
 corner each, on commit 0c5ac40). Earlier figures on this bench came from
-another machine and do not compare. Counting time points over the first 6 us
-showed where they go: idle clk periods take 5 points each, and 45% of all
-points fall in the first 2 ns after the switch control edges, where the
-drivers and switches move.
+runs whose machine was not recorded, so they do not compare. Counting time
+points over the first 6 us showed where they go: idle clk periods take 5
+points each, and 45% of the points after 2 us fall in the first 2 ns after
+the switch control edges, where the drivers and switches move.
 
-The one cause in the deck was ngspice itself: with any XSPICE A device in
+One cause lay in ngspice rather than in the circuit: with any XSPICE A device in
 the circuit it cuts trtol from 7 to 1 for every device. The bridges and the
 sequencer hold no analog state, so `benches/converter.inc` sets xtrtol back
 to 7, the default of every other transistor bench. The same three runs then
-took 21.4, 24.3 and 22.1 minutes, with the same six codes at each corner and
-figures within 0.003 LSB of line error, 0.002% of gain error and 0.03 uA of
-supply current of the runs at 1. Over the first 10 us at tt, 1 ns bridge
-edges instead of 200 ps changed the Newton iterations by 0.2%, and the
-trapezoidal method saved 20% of them; neither was kept. The bench still
-misses its 10 minutes on this machine.
-
+took 21.4, 24.3 and 22.1 minutes, with the same six codes at each corner
+(commit e0a8585) and figures within 0.003 LSB of line error, 0.002% of gain
+error and 0.03 uA of supply current of the runs at 1. Over the first 10 us
+at tt, 1 ns bridge edges instead of 200 ps changed the Newton iterations by
+0.2%, and the trapezoidal method saved 20% of them; neither was kept. The
+bench still misses its 10 minutes on this machine.
