@@ -69,8 +69,9 @@ proc fet {s type w l nf x gate body} {
     return $strips
 }
 
-# strip up to its track
-proc strip {s x t net} {
+# strip up to track t of its half; its own procedure, as avg_sw's tracks are
+# numbered per half, unlike the named tracks of the common strip
+proc strip_to_track {s x t net} {
     global ytop track
     set y [lindex $track $t]
     rect metal1 [expr {$x-0.115}] [expr {$s*($ytop-0.3)}] [expr {$x+0.115}] [expr {$s*($y+0.16)}]
@@ -93,10 +94,10 @@ proc tgate {s x control wp wn a ta b tb {nfp 1}} {
     } else {
         set pa [lindex $p 1]; set pb [list [lindex $p 0] [lindex $p 2]]
     }
-    foreach xs $pa {strip $s $xs $ta $a}
-    foreach xs $pb {strip $s $xs $tb $b}
-    strip $s [lindex $n 0] $ta $a
-    strip $s [lindex $n 1] $tb $b
+    foreach xs $pa {strip_to_track $s $xs $ta $a}
+    foreach xs $pb {strip_to_track $s $xs $tb $b}
+    strip_to_track $s [lindex $n 0] $ta $a
+    strip_to_track $s [lindex $n 1] $tb $b
 }
 
 # MIM unit, top plate tapped at dt on track tt, bottom plate at db on

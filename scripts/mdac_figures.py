@@ -43,5 +43,6 @@ def main():
     per_digit = run_post("mdac_figures", "mdac.dat", COLUMNS, lambda waves, vdd: slopes(trials(waves, vdd)))
     print_gains(per_digit, "v1a")
 
+
 if __name__ == "__main__":
     main()

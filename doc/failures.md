@@ -363,3 +363,11 @@ error and 0.03 uA of supply current of the runs at 1. Over the first 10 us
 at tt, 1 ns bridge edges instead of 200 ps changed the Newton iterations by
 0.2%, and the trapezoidal method saved 20% of them; neither was kept. The
 bench still misses its 10 minutes on this machine.
+
+The three attempts at the 10 minutes, in order: a 40 ns step limit with a
+clk without breakpoints and KLU (design review E2; 9.3, 8.7 and 9.9 minutes
+on commit bc1b98b, before the stages were drawn); an 8 ns step limit instead
+of 4 ns once the stages and drivers were drawn (commit 98e66e9; 15.0, 15.4
+and 15.6 minutes at 4 ns before it, the same codes with 27% fewer points at
+8 ns; machine not recorded); and trtol kept at 7 (above). The bench time
+stays on the open list with its best figure.
