@@ -89,7 +89,8 @@ found its operating point only by ngspice's transient fallback, which
 signoff notes; its codes are ideal there. The supply current is that of
 the transistor circuit. The sequencer runs in d_cosim there, so its current
 is not included, and the flow that would estimate it is not set up yet. The
-reference ladder draws about 1.5 uA from vrefp to vrefn at tt, which is the
+reference ladder draws about 1.5 uA from vrefp to vrefn at tt (0.6 V over
+eight 48.5 kohm segments, computed, not simulated), which is the
 reference input current apart from the charge that the switched capacitors
 take at the phase edges.
 

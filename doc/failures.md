@@ -153,7 +153,7 @@ solution). Those node sets now move with the bias setting. At tt both
 settings find every operating point by Newton and the deck takes 40 s;
 ff_hot (quarter bias) and ss_cold (both settings) still fall back to gmin
 stepping, which converges, and take 2.0 and 3.5 minutes (signoff sim of the
-loop bench, one corner at a time).
+loop bench, one corner at a time, commit 0c5ac40).
 
 ## Indirect compensation resonated
 
