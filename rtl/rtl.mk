@@ -2,10 +2,21 @@ RTL_BUILD   := build/rtl
 RTL_SOURCES := rtl/midca_seq.sv
 RTL_BENCHES := midca_seq_tb midca_seq_reset_tb
 IVERILOG    := iverilog -g2012 -Wall -Wno-timescale
+MODEL_SOURCES := rtl/tb/midca_model_tb.sv rtl/midca_core_model.sv $(RTL_SOURCES)
 
-.PHONY: rtl rtl-test
+.PHONY: rtl rtl-test model
 
-rtl: $(RTL_BUILD)/midca_seq_cosim.vvp
+rtl: $(RTL_BUILD)/midca_seq_cosim.vvp model
+
+# The model's long runs (a 36,864-conversion ramp) take Verilator, which
+# runs them about 80 times faster than Icarus.
+model: $(RTL_BUILD)/model/Vmidca_model_tb
+
+$(RTL_BUILD)/model/Vmidca_model_tb: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -O2 -Wall -Wno-fatal -Wno-UNUSEDSIGNAL -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-PROCASSINIT \
+	  --top-module midca_model_tb -Mdir $(@D) -j 4 $(MODEL_SOURCES) > $(@D)/verilator.log 2>&1 \
+	  || { tail -20 $(@D)/verilator.log; exit 1; }
 
 # d_cosim lowercases its arguments, so every path here stays lowercase.
 $(RTL_BUILD)/midca_seq_cosim.vvp: rtl/midca_seq_cosim.sv $(RTL_SOURCES)

@@ -78,21 +78,23 @@ def pwl(name, spans, level="vdd"):
 
 def waveforms(digits, lead_phases):
     """Every control over the whole run: lead_phases of track, then one trial a digit."""
-    names = list(CONTROLS) + list(reference_phases(0))
-    count = lead_phases + len(digits) * len(TRIAL)
+    phases = [("t1", None)] * lead_phases
+    for digit in digits:
+        phases += [(label, digit) for label in TRIAL]
+    return schedule(phases), len(phases)
 
-    def phase(index):
-        if index < lead_phases:
-            return "t1", None
-        trial, position = divmod(index - lead_phases, len(TRIAL))
-        return TRIAL[position], digits[trial]
+
+def schedule(phases):
+    """PWL sources of every control for a list of (phase label, digit of its cycle)."""
+    names = list(CONTROLS) + list(reference_phases(0))
+    count = len(phases)
 
     lines = []
     for name in names:
         early = CONTROLS.get(name, (None, False))[1]
 
         def closed(index, name=name):
-            label, digit = phase(index)
+            label, digit = phases[index]
             if name in CONTROLS:
                 return label, label in CONTROLS[name][0]
             return label, digit is not None and label in reference_phases(digit)[name]
@@ -103,7 +105,7 @@ def waveforms(digits, lead_phases):
     for name, parity in (("phi_a", 0), ("phi_b", 1)):
         spans = [(index * PHASE_CLK + 1, (index + 1) * PHASE_CLK) for index in range(count) if index % 2 == parity]
         lines.append(pwl(name, spans))
-    return lines, count
+    return lines
 
 
 def main(argv=None):
