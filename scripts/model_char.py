@@ -95,9 +95,12 @@ def printed(log, name):
     if len(found) != 1:
         raise CharacterisationError(f"{name} printed {len(found)} times, expected once")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
-        raise CharacterisationError(f"{name} = {found[0]!r} is not a number") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{name} = {found[0]!r} is not a number")
+    return value
 
 
 # TRACK AND CYCLES
@@ -105,7 +108,8 @@ def printed(log, name):
 def cycles(waves, vdd):
     """(vin, [held inputs and residues], [digits]) for each conversion of the cycle run.
 
-    The held input is amp2's output as amp1's sampling switch opens at the
+    vin is read just before the sampler opens, clear of its charge kick. The
+    held input is amp2's output as amp1's sampling switch opens at the
     end of the first p1, and each residue the same one cycle later. A
     cycle's digit is read from the reference controls late in its p2.
     """
@@ -131,7 +135,7 @@ def cycles(waves, vdd):
             if up and down:
                 raise WaveformError(f"the cycle at {time:.4e} s drives both references")
             digits.append(1 if up else -1 if down else 0)
-        found.append((value_at(waves["vin"], start), held, digits))
+        found.append((value_at(waves["vin"], start - SETTLE_BEFORE_EDGE), held, digits))
     return found
 
 
