@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout plots convert check test crossings clean
+.PHONY: all netlists layout plots convert flow check test crossings clean
 
 all: netlists layout rtl $(CONTROLS)
 
@@ -50,6 +50,10 @@ benches/avg_inputs.inc: scripts/avg_inputs.py scripts/stage_controls.py
 # whole converter at the typical corner, six DC inputs
 convert: netlists layout rtl
 	signoff sim signoff/midca.toml adc --corner tt
+
+# stock OpenROAD flow of the sequencer, outputs under build/flow
+flow:
+	bash flow/run.sh
 
 test: rtl
 	python3 -m pytest -q tests
