@@ -230,3 +230,58 @@ a placement with the OTA turned under mdac_sw would bring the pair near
   trk_b shared below them and tapped at mirrored places.
 - clkdrv has one column a stage between full-width rails, with the input on
   the left edge and both outputs on the right.
+
+## Logic implementation
+
+The sequencer is placed and routed by the stock OpenROAD flow scripts on
+sky130hd, with the settings in `flow/config.mk` and the constraints in
+`flow/constraint.sdc`. The flow bench (`bash flow/run.sh`, or `make flow`)
+runs the whole flow and the flow's KLayout DRC from scratch into
+`build/flow`, then times the final database again with one corner's Liberty
+loaded at a time. `scripts/flow_figures.py` reads the reports and prints the
+figures.
+
+- The flow repairs two corners in one session, ss_100C_1v60 for setup and
+  ff_n40C_1v95 for hold, with 0.1 ns of margin on each. The SDC derates every
+  cell and net by 5% (early 0.95, late 1.05).
+- The clock tree is built from clkbuf_2 and clkbuf_4 only. The default tree
+  of nine clkbuf_16 also met timing and drew 90 uA in place of 72 uA at tt.
+- Both corners are timed on the flow's own extraction, which has one
+  nominal RC corner.
+- The DRC deck is the platform's, run on one thread. Violations count the
+  detailed router's DRC errors, the nets that fail its antenna check and the
+  KLayout markers.
+
+| ports | constraint | reason |
+|---|---|---|
+| hi, lo | input delay 1 ns min, 15 ns max, driven like a nor2_1 | they move only after latch rises and resolve within 10 ns, and are captured at the edge that ends the strobe |
+| rst_n, speed | 5 ns max delay, no hold check | asynchronous, each released through a two-stage synchroniser |
+| the 23 switch controls | settled 5 ns after clk, 15 fF | first inverter of a clkdrv and up to 100 um of wire |
+| dout, valid, ovr, track | 10 ns output delay, 10 fF | registered by the chip on the next clk |
+
+The figures below are from `signoff sim signoff/midca.toml flow --corner tt`
+at commit d3198ca, which took about 3 minutes on two threads.
+
+| figure | value |
+|---|---|
+| cells (without fill and taps) | 479: 64 flip-flops, 355 gates and inverters, 44 buffers (40 at the ports), 16 clock cells |
+| cell area | 4270 um2, 49% of the core |
+| die | 96.9 x 96.9 um |
+| violations (routing, antenna, DRC) | 0 |
+| worst setup slack, ss_100C_1v60 | 2.012 ns, from the latch register to its port |
+| worst hold slack, ff_n40C_1v95 | 0.165 ns, reset_meta to run |
+| logic supply current, tt_025C_1v80 | 71.8 uA (129.2 uW at 1.8 V) |
+
+The flow's own two-corner session gave the same setup slack and 0.162 ns of
+hold slack. Setup is bound by the 5 ns given to the switch controls, and
+the paths between registers have more than 19 ns of slack at the slow
+corner.
+
+The logic current is an estimate. It comes from OpenSTA's power report on
+the routed design at 25.6 MHz, with every data input toggling in one clk
+cycle of ten and that activity carried through the registers and gates.
+The flip-flops take 53% of it, almost all on their clock pins, and the
+clock tree 39%. Five times the input activity added 38 uW in a trial run,
+so the estimate depends little on the assumed activity. The datasheet adds
+it to the supply current of the transistor run, in which the logic runs in
+d_cosim.
