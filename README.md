@@ -88,7 +88,8 @@ The six codes are 25, 332, 627, 999, 173 and 813 at tt and 25, 332, 626,
 found its operating point only by ngspice's transient fallback, which
 signoff notes; its codes are ideal there. The supply current is that of
 the transistor circuit. The sequencer runs in d_cosim there, so its current
-is not included, and the flow that would estimate it is not set up yet. The
+is not included. The flow bench estimates it from the routed logic (MIDCA
+design notes, Logic implementation). The
 reference ladder draws about 1.5 uA from vrefp to vrefn at tt (0.6 V over
 eight 48.5 kohm segments, computed, not simulated), which is the
 reference input current apart from the charge that the switched capacitors
@@ -147,8 +148,9 @@ in the clean-clone run of commit e0a8585, against the 30 minutes that CI
 aims at. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the open list in `signoff/pending`, which
 `make check` prints. The other tools (ngspice, xschem, Magic, Netgen, KLayout,
-Icarus, Yosys and the SKY130 PDK under `$PDK_ROOT`) come with the machine,
-and `.ci/run` installs pytest.
+Icarus, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and the
+SKY130 PDK under `$PDK_ROOT`) come with the machine, and `.ci/run` installs
+pytest.
 
 Other targets:
 
@@ -156,4 +158,5 @@ Other targets:
 |---|---|
 | `make layout` | draws every cell in `layout/` with Magic into `build/layout/` |
 | `make plots` | redraws the layout pictures in `doc/` |
+| `make flow` | runs the stock OpenROAD flow of the sequencer into `build/flow/` and prints its violations, slacks and logic current |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (`crossings/midca_crossings.toml`, not run by CI); `doc/crossings.md` records the results |
