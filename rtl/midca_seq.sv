@@ -83,22 +83,31 @@ module midca_seq (
   logic [4:0] count;   // c, 0 to L - 1
   logic       last;    // c = L - 1
   logic       start;   // c = 0 of phase 0
+  logic [4:0] phase_next;
+  logic [4:0] count_next;
 
   assign last  = count == (slow ? 5'd31 : 5'd7);
   assign start = run && phase == 5'd0 && count == 5'd0;
+
+  always_comb begin
+    phase_next = phase;
+    count_next = count + 5'd1;
+    if (!run) begin
+      phase_next = '0;
+      count_next = '0;
+    end else if (last) begin
+      phase_next = phase + 5'd1;
+      count_next = '0;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase <= '0;
       count <= '0;
-    end else if (!run) begin
-      phase <= '0;
-      count <= '0;
-    end else if (last) begin
-      phase <= phase + 5'd1;
-      count <= '0;
     end else begin
-      count <= count + 5'd1;
+      phase <= phase_next;
+      count <= count_next;
     end
 
   // SPEED AND CONVERSION FLAGS
@@ -169,28 +178,19 @@ module midca_seq (
 
   // SWITCH CONTROLS
 
-  logic [4:0] phase_next;
-  logic [4:0] count_next;
-  logic       gap_next;
-  logic       last_next;
-
-  always_comb begin
-    phase_next = phase;
-    count_next = count + 5'd1;
-    if (!run) begin
-      phase_next = '0;
-      count_next = '0;
-    end else if (last) begin
-      phase_next = phase + 5'd1;
-      count_next = '0;
-    end
-  end
+  logic gap_next;
+  logic last_next;
+  logic amplify_next;   // closed in p2
+  logic average_next;   // closed in p3
 
   // In reset the state is held at phase 0 with no gap, which is the track
   // configuration. last_next may use the present slow because slow only
   // changes on entering c = 1.
   assign gap_next  = run && count_next == 5'd0;
   assign last_next = run && count_next == (slow ? 5'd31 : 5'd7);
+
+  assign amplify_next = closed(P2, phase_next, gap_next, last_next, 1'b0);
+  assign average_next = closed(P3, phase_next, gap_next, last_next, 1'b0);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -219,23 +219,23 @@ module midca_seq (
     end else begin
       trk    <= closed(TRACKING,      phase_next, gap_next, last_next, 1'b0);
       rst2   <= closed(TRACKING | P2, phase_next, gap_next, last_next, 1'b1);
-      smp2   <= closed(P2,            phase_next, gap_next, last_next, 1'b0);
+      smp2   <= amplify_next;
       fb4    <= closed(P1 | P3,       phase_next, gap_next, last_next, 1'b0);
       c3l    <= closed(P2 | P3,       phase_next, gap_next, last_next, 1'b0);
       c3s    <= closed(P2 | P3,       phase_next, gap_next, last_next, 1'b1);
       rst1   <= closed(TRACKING | P1, phase_next, gap_next, last_next, 1'b1);
       smp1   <= closed(TRACKING | P1, phase_next, gap_next, last_next, 1'b0);
-      fbc1   <= closed(P3,            phase_next, gap_next, last_next, 1'b0);
-      fbc2   <= closed(P2,            phase_next, gap_next, last_next, 1'b0);
+      fbc1   <= average_next;
+      fbc2   <= amplify_next;
 
-      c1a_up <= closed(P2, phase_next, gap_next, last_next, 1'b0) &&  half_a_up;
-      c1a_dn <= closed(P2, phase_next, gap_next, last_next, 1'b0) && !half_a_up;
-      c1b_up <= closed(P2, phase_next, gap_next, last_next, 1'b0) &&  half_b_up;
-      c1b_dn <= closed(P2, phase_next, gap_next, last_next, 1'b0) && !half_b_up;
-      c2a_up <= closed(P3, phase_next, gap_next, last_next, 1'b0) &&  half_a_up;
-      c2a_dn <= closed(P3, phase_next, gap_next, last_next, 1'b0) && !half_a_up;
-      c2b_up <= closed(P3, phase_next, gap_next, last_next, 1'b0) &&  half_b_up;
-      c2b_dn <= closed(P3, phase_next, gap_next, last_next, 1'b0) && !half_b_up;
+      c1a_up <= amplify_next &&  half_a_up;
+      c1a_dn <= amplify_next && !half_a_up;
+      c1b_up <= amplify_next &&  half_b_up;
+      c1b_dn <= amplify_next && !half_b_up;
+      c2a_up <= average_next &&  half_a_up;
+      c2a_dn <= average_next && !half_a_up;
+      c2b_up <= average_next &&  half_b_up;
+      c2b_dn <= average_next && !half_b_up;
 
       phi_a  <= closed(EVEN,  phase_next, gap_next, last_next, 1'b0);
       phi_b  <= closed(~EVEN, phase_next, gap_next, last_next, 1'b0);
