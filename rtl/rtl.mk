@@ -1,10 +1,14 @@
 RTL_BUILD   := build/rtl
 RTL_SOURCES := rtl/midca_seq.sv
-RTL_BENCHES := midca_seq_tb midca_seq_reset_tb
+RTL_BENCHES := midca_seq_tb midca_seq_reset_tb midca_seq_model_tb
 IVERILOG    := iverilog -g2012 -Wall -Wno-timescale
 MODEL_SOURCES := rtl/tb/midca_model_tb.sv rtl/midca_core_model.sv $(RTL_SOURCES)
 
-.PHONY: rtl rtl-test model
+# parameter sets of the core model, one run of midca_seq_model_tb each
+SEQ_MODEL_CASES := tests/cases/seq_model_ideal.params tests/cases/seq_model_comparators.params \
+                   tests/cases/seq_model_stage.params
+
+.PHONY: rtl rtl-test model seq-bench
 
 rtl: $(RTL_BUILD)/midca_seq_cosim.vvp model
 
@@ -27,18 +31,29 @@ $(RTL_BUILD)/%_tb.vvp: rtl/tb/%_tb.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_tb -o $@ $^
 
-# A bench passes only if vvp exits cleanly and its last count shows no failure.
+$(RTL_BUILD)/midca_seq_model_tb.vvp: rtl/midca_core_model.sv
+
+# A run is a bench, or the model bench and a parameter set as BENCH:FILE. It
+# passes only if vvp exits cleanly and its last count shows no failure.
+RTL_RUNS := $(filter-out midca_seq_model_tb,$(RTL_BENCHES)) $(SEQ_MODEL_CASES:%=midca_seq_model_tb:%)
+
 rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 	@status=0; \
-	for bench in $(RTL_BENCHES); do \
-	  timeout 600 vvp -n $(RTL_BUILD)/$$bench.vvp > $(RTL_BUILD)/$$bench.log 2>&1; \
+	for run in $(RTL_RUNS); do \
+	  bench=$${run%%:*}; params=$${run#$$bench}; params=$${params#:}; \
+	  log=$(RTL_BUILD)/$$bench$${params:+_$$(basename $$params .params)}.log; \
+	  timeout 600 vvp -n $(RTL_BUILD)/$$bench.vvp $${params:++noiseless +params=$$params} > $$log 2>&1; \
 	  code=$$?; \
-	  tail -n 3 $(RTL_BUILD)/$$bench.log; \
-	  last=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' $(RTL_BUILD)/$$bench.log | tail -n 1); \
+	  tail -n 3 $$log; \
+	  last=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
 	  if [ $$code -ne 0 ] || ! echo "$$last" | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'; then \
-	    echo "$$bench: FAILED"; status=1; \
+	    echo "$$run: FAILED"; status=1; \
 	  else \
-	    echo "$$bench: passed"; \
+	    echo "$$run: passed"; \
 	  fi; \
 	done; \
 	exit $$status
+
+# signoff's seq bench
+seq-bench: $(RTL_BUILD)/midca_seq_reset_tb.vvp $(RTL_BUILD)/midca_seq_model_tb.vvp
+	python3 scripts/seq_bench.py $(SEQ_MODEL_CASES)
