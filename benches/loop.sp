@@ -230,6 +230,8 @@ foreach state 0 1 2 3
     let t = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
     let tm = mag(t)
     let tp = 180/pi*cph(t)
+    * loop gain for the datasheet's plot
+    wrdata loop_{$state}_{$loop}.dat tm tp
 
     * The loop must be in phase at DC and cross unity exactly once, so the points
     * above unity must be the first ones of the sweep. The margin is read at that

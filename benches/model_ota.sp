@@ -1,4 +1,4 @@
-MIDCA model characterisation: OTA loop gain and noise
+MIDCA model characterisation: OTA open-loop gain for the settling time constant
 
 .param slow=0
 .param ibias={5u/(1+3*slow)}
@@ -44,9 +44,6 @@ let held = abs(v(outp) - v(outn)) lt 1m and abs((v(outp) + v(outn))/2 - v(vcm)) 
 if held
   ac dec 20 10 10g
   wrdata model_ota_ac.dat real(v(outp) - v(outn)) imag(v(outp) - v(outn))
-  noise v(outp, outn) vacp dec 20 10 10g
-  setplot noise1
-  wrdata model_ota_noise.dat onoise_spectrum
 else
   echo output not held at vcm
 end

@@ -49,9 +49,9 @@ module midca_core_model (
   real swing;                                   // amp output clip, V differential
   real sigma_track, sigma_sample, sigma_release, sigma_c3;   // V rms differential
 
-  // Capacitor ratios that carry each sampled charge error to amp2's output
-  localparam real RELEASE_GAIN = 1.5;   // (C3 + C4) / C4
-  localparam real C3_GAIN      = 0.5;   // C3 / C4
+  // The track, p1 and p2 errors are characterised as they reach the held
+  // input or the residue. C3's is the voltage left across C3.
+  localparam real C3_GAIN = 0.5;   // C3 / C4
 
   function automatic real lookup(input string file_name, input string key);
     int    file, found;
@@ -131,7 +131,7 @@ module midca_core_model (
 
   real residue  = 0.0;   // amp2 output
   real held     = 0.0;   // amp2 output as sampled on C1 and C2
-  real released = 0.0;   // charge error of amp2's summing node, as V at its input
+  real released = 0.0;   // charge error of amp2's summing node, as V at its output
   int  digit    = 0;
   real p2_start = 0.0;
   real p2_length = 0.0;
@@ -175,7 +175,7 @@ module midca_core_model (
     lag     = $exp(-p2_length / (s_slow ? tau_slow : tau_fast));
     v1a     = target * (1.0 - lag);
     v1b     = target + (v1a - target) * lag;
-    residue = clip(0.5 * (v1a + v1b) + RELEASE_GAIN * released);
+    residue = clip(0.5 * (v1a + v1b) + released);
   end
 
   always @(negedge s_c3s)

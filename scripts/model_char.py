@@ -19,7 +19,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-BOLTZMANN = 1.380649e-23
 SETTLE_BEFORE_EDGE = 2e-9
 CYCLE_COLUMNS = ["vin", "res", "trk", "smp1", "fbc2", "c1a_dn", "c1b_up"]
 COMPARATOR_COLUMNS = ["res", "latch", "hi", "lo"]
@@ -221,43 +220,16 @@ def unity_frequency(frequencies, gain):
     raise CharacterisationError("the OTA gain never falls through 1")
 
 
-def sampled_noise(frequencies, output_noise, gain, beta):
-    """Variance at the output of the OTA in a loop of feedback factor beta.
-
-    The open-loop output noise is referred to the input by |A| and carried to
-    the closed loop's output by A / (1 + beta A).
-    """
-    closed = numpy.abs(gain / (1 + beta * gain)) ** 2
-    density = output_noise ** 2 / numpy.abs(gain) ** 2 * closed
-    return float(numpy.trapezoid(density, frequencies))
-
-
 # PARAMETERS
-
-def noise_parameters(track_variance, amplifier_variance):
-    """Sampled noise of each event, V rms differential.
-
-    track_variance is the .noise of the input onto C4 (two unit capacitors a
-    side). C1 + C2 are two units a side too, the summing node of amp2 sees
-    C3 + C4 (three), and C3 is one, so their kT/C scale from it. Each event
-    whose switch opens on an OTA in unity gain adds that OTA's sampled noise.
-    """
-    return {
-        "sigma_track": math.sqrt(track_variance + amplifier_variance),
-        "sigma_sample": math.sqrt(track_variance + amplifier_variance),
-        "sigma_release": math.sqrt(track_variance * 2 / 3 + amplifier_variance),
-        "sigma_c3": math.sqrt(track_variance * 2),
-    }
-
 
 def input_noise(parameters, cycles=10):
     """Input-referred noise of one conversion, V rms.
 
     A cycle's events reach its residue with the gains the model gives them
-    (2 for the held input, 1.5 for amp2's release, 0.5 for C3), and the
-    residue of cycle k is 2^k times the input.
+    (2 for the held input, 1 for amp2's release, C3 / C4 = 0.5 for C3), and
+    the residue of cycle k is 2^k times the input.
     """
-    per_cycle = (4 * parameters["sigma_sample"] ** 2 + 2.25 * parameters["sigma_release"] ** 2
+    per_cycle = (4 * parameters["sigma_sample"] ** 2 + parameters["sigma_release"] ** 2
                  + 0.25 * parameters["sigma_c3"] ** 2)
     total = parameters["sigma_track"] ** 2 + sum(per_cycle / 4 ** k for k in range(1, cycles + 1))
     return math.sqrt(total)
@@ -280,8 +252,9 @@ def characterise(folder, header, netlist, vdd, vref):
     waves = read_wrdata(folder / "model_comparator.dat", COMPARATOR_COLUMNS)
     parameters["threshold_hi"], parameters["threshold_lo"] = trip_points(waves, vdd, vref)
 
-    log = ngspice(compose("benches/model_track.sp", folder, "model_track", header, netlist), folder)
-    track_variance = printed(log, "track_noise_v") ** 2
+    log = ngspice(compose("benches/model_noise.sp", folder, "model_noise", header, netlist), folder)
+    for event in ("track", "sample", "release", "c3"):
+        parameters[f"sigma_{event}"] = printed(log, f"{event}_noise_v")
 
     for slow in (0, 1):
         run = folder / f"ota_slow_{slow}"
@@ -293,13 +266,7 @@ def characterise(folder, header, netlist, vdd, vref):
         gain = real + 1j * imaginary
         unity = unity_frequency(frequencies, numpy.abs(gain))
         parameters[f"tau_{'slow' if slow else 'fast'}_ns"] = 1e9 / (2 * math.pi * AMPLIFY_BETA * unity)
-        if slow == 0:
-            noise_frequencies, (output_noise,) = read_spectrum(run / "model_ota_noise.dat", ["noise"])
-            if len(noise_frequencies) != len(frequencies) or not numpy.allclose(noise_frequencies, frequencies):
-                raise CharacterisationError("the OTA's noise and gain use different frequencies")
-            amplifier_variance = sampled_noise(frequencies, output_noise, gain, 1.0)
 
-    parameters.update(noise_parameters(track_variance, amplifier_variance))
     parameters["swing"] = vdd - SWING_MARGIN
     return parameters
 

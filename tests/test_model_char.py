@@ -7,8 +7,8 @@ import pytest
 from conftest import SCRIPTS
 
 sys.path.insert(0, str(SCRIPTS))
-from model_char import (CharacterisationError, fit_stage, fit_track, input_noise, noise_parameters,  # noqa: E402
-                        printed, sampled_noise, trip_points, unity_frequency)
+from model_char import (CharacterisationError, fit_stage, fit_track, input_noise, printed,  # noqa: E402
+                        trip_points, unity_frequency)
 from model_controls import DIGITS, INPUTS, residues  # noqa: E402
 from waveforms import WaveformError  # noqa: E402
 
@@ -126,22 +126,13 @@ def test_unity_frequency_missing_fails():
         unity_frequency(frequencies, numpy.abs(gain))
 
 
-def test_sampled_noise_of_white_noise_in_unity_gain():
-    # S pi/2 f_u for a single pole and beta = 1; half the beta, twice the band and four times the gain
-    frequencies, gain = single_pole()
-    density = 20e-9
-    output_noise = density * numpy.abs(gain)
-    unity = sampled_noise(frequencies, output_noise, gain, 1.0)
-    assert unity == pytest.approx(density ** 2 * math.pi / 2 * 5e7, rel=0.02)
-    assert sampled_noise(frequencies, output_noise, gain, 0.5) == pytest.approx(2 * unity, rel=0.02)
-
-
 def test_input_noise_sums_the_events():
-    parameters = noise_parameters(4e-9, 0.0)
-    assert parameters["sigma_c3"] == pytest.approx(math.sqrt(8e-9))
-    assert parameters["sigma_release"] == pytest.approx(math.sqrt(4e-9 * 2 / 3))
-    expected = 4e-9 + (4 * 4e-9 + 2.25 * 4e-9 * 2 / 3 + 0.25 * 8e-9) * sum(4.0 ** -k for k in range(1, 11))
+    # the held input counts twice in its residue, C3 half, and cycle k is 2^k times the input
+    parameters = {"sigma_track": 1e-4, "sigma_sample": 2e-4, "sigma_release": 3e-4, "sigma_c3": 4e-4}
+    per_cycle = 4 * 4e-8 + 9e-8 + 0.25 * 16e-8
+    expected = 1e-8 + per_cycle * sum(4.0 ** -k for k in range(1, 11))
     assert input_noise(parameters) == pytest.approx(math.sqrt(expected))
+    assert input_noise(dict(parameters, sigma_track=0)) < input_noise(parameters)
 
 
 # LOGS

@@ -285,3 +285,86 @@ clock tree 39%. Five times the input activity added 38 uW in a trial run,
 so the estimate depends little on the assumed activity. The datasheet adds
 it to the supply current of the transistor run, in which the logic runs in
 d_cosim.
+
+## Real-number model
+
+`rtl/midca_core_model.sv` models the analog core with the ports of the
+transistor core (`core` in `spice/core.spice`), so the real sequencer runs
+around it as it runs around the transistors. It acts on the edges of the
+switch controls and holds amp2's output (the residue) as a real number.
+
+| event | model |
+|---|---|
+| trk falls (end of track) | residue = g_t (vinp - vinn) + o_t + n_track |
+| smp1 falls (end of p1) | held = residue + n_sample |
+| fbc2 rises (p2) | digit d from the reference controls of C1 |
+| fbc1 rises (p3) | residue = mean of v1a and v1b + n_release, with target G_d held - d Vref + o_d + c held^3 |
+| c3s falls (end of p3) | residue += (C3 / C4) n_c3 |
+| latch rises | hi = residue > t_hi, lo = residue > t_lo |
+
+amp1 settles with one pole of time constant tau: v1a = T (1 - e^(-t/tau))
+from reset, and v1b = T + (v1a - T) e^(-t/tau) from v1a, where t is the
+length of p2 and T the target. Both outputs are clipped at the OTA's swing.
+Every n is a normal draw of its own sigma from a seeded generator that
+gives the same draws in Icarus and Verilator. With `+noiseless` they are
+zero.
+
+The parameters are measured at the corner by the command benches `model`
+and `agree` (`scripts/model_bench.py`), through the corner's header and
+netlist, on the drawn stages where they are drawn:
+
+| parameters | bench | how |
+|---|---|---|
+| g_t, o_t, G_d and o_d for each digit, c | `benches/model_cycle.sp` | two conversions of six cycles with forced digits at +/-0.51 V, four held inputs a digit; least squares on the held input and residue read as amp1 samples |
+| t_hi, t_lo | `benches/model_comparator.sp` | the bias, the ladder and both comparators on a 30 mV ramp through each threshold, one decision every 78 ns |
+| tau at each bias setting | `benches/model_ota.sp` | tau = 1 / (2 pi beta f_u), with f_u from the OTA's open-loop gain and beta = C2 / (C1 + C2) = 0.5 |
+| n_track, n_sample, n_release, n_c3 | `benches/model_noise.sp` | `.noise` of both stages in each switch configuration (below) |
+| swing | none | vdd - 0.4 V, an estimate; only overloads reach it |
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the model's noise is an estimate from `.noise`. The noise
+deck holds both drawn stages, the sampler and the comparator load in the
+switch configuration just before each sampling switch opens, with the
+operating point set as in the loop bench. The output of each analysis is
+the voltage that the opening switch freezes on its capacitors, as it
+reaches the held input or the residue, integrated from 10 Hz to 100 GHz:
+
+| event | configuration | frozen voltage |
+|---|---|---|
+| track | sampler on, amp2 in unity-gain reset | across C4 as rst2 opens |
+| p1, every cycle | amp1 in unity-gain reset, amp2 holding through C4 | across C1 and C2 as rst1 opens |
+| p2, every cycle | amp1 amplifying, amp2 in reset with C3 and C4 on amp1 | charge of amp2's summing node over C4 as rst2 opens |
+| p3, every cycle | amp1 exchanged, amp2 averaging | across C3 as c3s opens |
+
+Each value therefore holds the kT/C of the switches and the sampled noise
+of both OTAs in that configuration. The noise figure of the model bench,
+`noise_uv`, is the input-referred sum of one conversion:
+n_track^2 + sum over the ten cycles of (4 n_sample^2 + n_release^2 +
+n_c3^2 / 4) / 4^k. The comparators' noise, the reference's and the clock's
+jitter are not counted. The first estimate took the OTA alone in unity gain
+with 1 pF of load and added kT/C from the capacitor sizes. It gave 470 uV at
+tt and 56.3 dB, and is replaced by the deck above, which keeps the real
+loads, switches and both OTAs.
+
+## Model figures
+
+The model bench runs the model and the sequencer in Verilator
+(`build/rtl/model/Vmidca_model_tb`, built by `make rtl`), which runs the
+long records about 80 times faster than Icarus.
+
+- DNL and INL come from a code-density ramp from -0.62 to +0.62 V over
+  36,864 conversions at 100 kS/s (36 hits a code on average). A code's
+  width is its share of the hits over the mean of codes 1 to 1022, and INL
+  is the running sum of the DNL, so it is the end-point INL.
+- SNDR comes from 4096 conversions of a -1 dBFS tone of 2039 periods
+  (49.78 kHz at 100 kS/s), without a window. Noise and distortion are every
+  bin but DC and the tone's.
+- The noise draws use seed 1. With 36 hits a code, noise of 0.35 LSB rms
+  moves each code's count by a few hits, which is most of the DNL below.
+
+The agreement bench runs the same characterisation, then `benches/adc.sp`
+on the transistors (included, not copied), and the model on the six inputs
+that the transistor converter sampled, at the same speeds, with the noise
+off because the transistors make none in a transient.
