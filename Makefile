@@ -31,6 +31,10 @@ build/layout/avg.gds: build/layout/ota.gds build/layout/cmfb.gds build/layout/av
 plots: $(LAYOUTS)
 	for gds in $(LAYOUTS); do $${PYTHON_EXE:-python3} scripts/layout_plot.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; done
 
+# datasheet curves from the run folders of the last signoff run of midca; needs matplotlib
+datasheet-plots:
+	python3 scripts/datasheet_plots.py --spec build/signoff/midca/spec --out doc
+
 # xschem exits 1 with no netlist when HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -30,7 +30,7 @@ xladder vdd 0 vrefp vrefn tap_hi tap_lo refladder
 xhi vdd 0 res_p res_n tap_hi tap_lo latch hi hi_b ib_hi comparator
 xlo vdd 0 res_p res_n tap_lo tap_hi latch lo lo_b ib_lo comparator
 
-.options method=gear
+.options method=gear klu
 .tran 0.1n 13u 0 2n
 
 .control

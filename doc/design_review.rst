@@ -59,22 +59,28 @@ Status says whether that test or run exists and passes today.
      - serious
      - Noise budgeted at ff_hot from every sampling event, Cc >= 1.5 pF,
        THD budgeted at -68 dBc, tone at -1 dBFS.
-     - model bench (not built yet)
-     - open: model not built
+     - model bench at every corner, noise from .noise of the drawn stages
+       in each sampling configuration; noise budget table in the datasheet
+     - missed at ff_hot: 57.05, 58.16 and 56.07 dB at tt, ss_cold and
+       ff_hot with 406, 325 and 484 uV of noise (model bench, commit
+       64d7312); the OTAs' sampled noise, not Cc or kT/C, sets it (three
+       attempts in the design failures)
    * - R5
      - round(raw/4) leaves ties open, and the end inputs of +/-0.57 V land
        on ties.
      - moderate
      - code = clamp(512 + ((raw + 2) >>> 2), 0, 1023) everywhere, end
        inputs at +/-0.5705 V.
-     - sequencer testbench (ties on both sides); measurement tests
-     - sequencer testbench passes (279 checks); measurement tests pass
+     - sequencer testbench and the testbench around the real-number model
+       (ties on both sides); measurement tests
+     - both pass (279 and 1867 checks); measurement tests pass
    * - R6
      - ``ovr`` never rises for a negative overload.
      - moderate
      - ``ovr`` when all eleven digits are equal.
-     - sequencer testbench, +/-0.65 V at both speeds
-     - sequencer testbench passes
+     - sequencer testbench and the seq bench around the real-number model,
+       +/-0.65 V at both speeds
+     - both pass; the seq bench catches the planted rounding fault
    * - R7
      - One input per digit gives no slope.
      - moderate
@@ -88,8 +94,9 @@ Status says whether that test or run exists and passes today.
        it.
      - minor
      - Logic budgeted at 80 uA from the flow's power report.
-     - flow bench (not built yet)
-     - open: flow not set up
+     - flow bench
+     - met: 67.1 uA at tt from the flow's power report on the routed
+       sequencer (commit 64d7312), an estimate
    * - D1
      - A bias that never starts carries only leakage, which is constant at
        the end of the hold, so t_start_us reads 0 and passes.
@@ -232,8 +239,8 @@ Status says whether that test or run exists and passes today.
      - The plan had no noise budget.
      - minor
      - Noise is budgeted in the architecture and is estimated from .noise with the model.
-     - model bench (not built yet)
-     - open: model not built
+     - model bench, noise_uv at every corner
+     - estimated: 406, 325 and 484 uV at tt, ss_cold and ff_hot against the 250 uV budget (see R4)
    * - O10
      - 200 uA in all is ambiguous.
      - minor

@@ -39,17 +39,19 @@ def code_density(codes):
 
     A code's width is its share of the hits over the mean of codes 1 to 1022,
     and INL at a code is the sum of the DNL up to and including it, so the
-    line runs through the end points.
+    line runs through the end points. A code that the ramp never hits is a
+    missing code, with a DNL of -1, wherever it lies.
     """
-    hits = numpy.bincount(numpy.asarray(codes, dtype=int), minlength=CODES)
-    if len(hits) != CODES:
+    codes = numpy.asarray(codes, dtype=int)
+    if codes.size and (codes.min() < 0 or codes.max() >= CODES):
         raise FigureError(f"a code lies outside 0 to {CODES - 1}")
-    if hits[0] == 0 or hits[-1] == 0:
-        raise FigureError("the ramp does not reach both end codes")
+    if codes.size < MIN_HITS * CODES:
+        raise FigureError(f"{codes.size / CODES:.1f} hits a code on average, fewer than {MIN_HITS}")
+    hits = numpy.bincount(codes, minlength=CODES)
     inner = hits[1:-1].astype(float)
     mean = inner.mean()
-    if mean < MIN_HITS:
-        raise FigureError(f"{mean:.1f} hits a code on average, fewer than {MIN_HITS}")
+    if mean <= 0:
+        raise FigureError("no conversion landed inside the code range")
     dnl = inner / mean - 1
     inl = numpy.cumsum(dnl)
     return dnl, inl

@@ -65,9 +65,20 @@ def test_short_ramp_fails():
         code_density(quantise(ramp(10000)))
 
 
-def test_ramp_inside_the_range_fails():
-    with pytest.raises(FigureError, match="both end codes"):
-        code_density(quantise(ramp(80000, span=0.5)))
+def test_ramp_inside_the_range_gives_missing_codes():
+    # a converter whose codes stop short of both ends has missing codes there
+    dnl, _ = code_density(quantise(ramp(80000, span=0.5)))
+    assert dnl[0] == -1
+    assert dnl[-1] == -1
+    assert worst(dnl) == pytest.approx(1.0)
+
+
+def test_missing_code_in_the_middle():
+    edges = (numpy.arange(1, 1024) - 512 - 0.5) * LSB
+    edges[299] = edges[300]   # code 300 has no width
+    dnl, _ = code_density(quantise(ramp(80000), edges))
+    assert dnl[299] == -1
+    assert worst(dnl) == pytest.approx(1.0, abs=0.05)
 
 
 def test_worst_of_nothing_fails():

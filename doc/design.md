@@ -33,7 +33,7 @@ vinn, vrefp, vrefn and vcm, the 23 control inputs `s_*` in the order of
 `spice/core.spice`, and the comparator outputs `hi` and `lo`. `midca` is
 `core` with the sequencer in d_cosim and its bridges. The stage and channel
 testbenches drive `core` from generated control waveforms, and the real-number
-model will replace it port for port.
+model (`rtl/midca_core_model.sv`) has its ports.
 
 Conventions that every cell keeps:
 
@@ -260,28 +260,28 @@ figures.
 | dout, valid, ovr, track | 10 ns output delay, 10 fF | registered by the chip on the next clk |
 
 The figures below are from `signoff sim signoff/midca.toml flow --corner tt`
-at commit d3198ca, which took about 3 minutes on two threads.
+at commit 64d7312, whose sequencer computes the next phase and count once,
+and took about 3 minutes on two threads.
 
 | figure | value |
 |---|---|
-| cells (without fill and taps) | 479: 64 flip-flops, 355 gates and inverters, 44 buffers (40 at the ports), 16 clock cells |
-| cell area | 4270 um2, 49% of the core |
-| die | 96.9 x 96.9 um |
+| cells (with taps, without fill) | 616, of which 64 flip-flops |
+| cell area | 4290 um2, 49% of the core |
+| die | 97.5 x 97.5 um |
 | violations (routing, antenna, DRC) | 0 |
-| worst setup slack, ss_100C_1v60 | 2.012 ns, from the latch register to its port |
-| worst hold slack, ff_n40C_1v95 | 0.165 ns, reset_meta to run |
-| logic supply current, tt_025C_1v80 | 71.8 uA (129.2 uW at 1.8 V) |
+| worst setup slack, ss_100C_1v60 | 1.966 ns, at the latch port |
+| worst hold slack, ff_n40C_1v95 | 0.151 ns, into the run synchroniser |
+| logic supply current, tt_025C_1v80 | 67.1 uA (120.8 uW at 1.8 V) |
 
-The flow's own two-corner session gave the same setup slack and 0.162 ns of
-hold slack. Setup is bound by the 5 ns given to the switch controls, and
-the paths between registers have more than 19 ns of slack at the slow
-corner.
+Setup is bound by the 5 ns given to the switch controls. The same flow on
+the sequencer before that change (commit d3198ca) gave 2.012 ns, 0.165 ns
+and 71.8 uA.
 
 The logic current is an estimate. It comes from OpenSTA's power report on
 the routed design at 25.6 MHz, with every data input toggling in one clk
 cycle of ten and that activity carried through the registers and gates.
-The flip-flops take 53% of it, almost all on their clock pins, and the
-clock tree 39%. Five times the input activity added 38 uW in a trial run,
+The flip-flops take 57% of it, almost all on their clock pins, and the
+clock tree 37%. Five times the input activity added 38 uW in a trial run,
 so the estimate depends little on the assumed activity. The datasheet adds
 it to the supply current of the transistor run, in which the logic runs in
 d_cosim.

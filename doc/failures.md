@@ -371,3 +371,42 @@ of 4 ns once the stages and drivers were drawn (commit 98e66e9; 15.0, 15.4
 and 15.6 minutes at 4 ns before it, the same codes with 27% fewer points at
 8 ns; machine not recorded); and trtol kept at 7 (above). The bench time
 stays on the open list with its best figure.
+
+## SNDR at ff_hot
+
+The model bench at commit 64d7312 gave 57.05 dB at tt, 58.16 dB at ss_cold
+and 56.07 dB at ff_hot against 57 dB, with 406, 325 and 484 uV of
+input-referred noise from `.noise` of the drawn stages in their sampling
+configurations (`signoff sim` of the model bench, one corner each). The
+plan budgeted 250 uV at ff_hot. DNL and INL are met at every corner, so the
+miss is noise. At ff_hot the four events freeze 201 uV (track), 335 uV
+(p1, across C1 and C2), 331 uV (p2, at amp2's output) and 305 uV (p3,
+across C3), where the kT/C of 1 pF a side is 99 uV. The sampled noise of the
+two OTAs in those configurations is therefore most of it. The OTA alone in
+unity gain has about 15 nV/rtHz at the input up to 10 MHz, rising to 30 nV
+at 100 MHz, and its unity-gain loop passes noise to about 200 MHz.
+
+Three attempts, each the model bench at ff_hot:
+
+- The drawn design as it is: 56.07 dB, 484 uV (extracted stages).
+- Cc doubled to 2.9 pF in the OTA schematic: 56.08 dB, 482 uV (schematic
+  run, `--schematic`). The differential phase margins rose to 92 to 104
+  degrees at tt, and the noise did not fall, because the closed unity-gain
+  loop still passes noise past 100 MHz.
+- Every unit capacitor doubled in area (C1, C2, C3 and C4), Cc as drawn:
+  56.46 dB, 449 uV (schematic run). The kT/C halves but the OTAs' part barely
+  moves.
+
+None of the three reaches 57 dB, and none was drawn. The row stays on the
+open list with its best drawn figure.
+
+A per-device breakdown of the p1 event at tt (ngspice's integrated noise
+contributions, the noise deck run by hand on the corner's netlist of commit
+64d7312, 286 uV in all) puts 39% of the variance in amp2, which holds the
+residue, 30% in amp1, in reset, 27% in the switches of mdac_sw and 3% in
+avg_sw's. Inside each OTA the output stage's nfet sinks (W = 7 and 8 um,
+L = 1 um, on ibias and cmc) give about as much as the input pair, because
+their noise reaches the output directly at the frequencies where the loop
+gain has run out. The next step is a lower transconductance in those sinks
+(longer channels or source degeneration) with the OTA and both stages drawn
+again, which was not tried.
