@@ -2,7 +2,7 @@ RTL_BUILD   := build/rtl
 RTL_SOURCES := rtl/midca_seq.sv
 RTL_BENCHES := midca_seq_tb midca_seq_reset_tb midca_seq_model_tb
 IVERILOG    := iverilog -g2012 -Wall -Wno-timescale
-MODEL_SOURCES := rtl/tb/midca_model_tb.sv rtl/midca_core_model.sv $(RTL_SOURCES)
+MODEL_SOURCES := rtl/tb/midca_model_tb.sv rtl/midca_model.sv rtl/midca_core_model.sv $(RTL_SOURCES)
 
 # parameter sets of the core model, one run of midca_seq_model_tb each
 SEQ_MODEL_CASES := tests/cases/seq_model_ideal.params tests/cases/seq_model_comparators.params \
@@ -31,7 +31,7 @@ $(RTL_BUILD)/%_tb.vvp: rtl/tb/%_tb.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_tb -o $@ $^
 
-$(RTL_BUILD)/midca_seq_model_tb.vvp: rtl/midca_core_model.sv
+$(RTL_BUILD)/midca_seq_model_tb.vvp: rtl/midca_model.sv rtl/midca_core_model.sv
 
 # A run is a bench, or the model bench and a parameter set as BENCH:FILE. It
 # passes only if vvp exits cleanly and its last count shows no failure.

@@ -13,10 +13,7 @@ module midca_model_tb;
   logic clk   = 1'b0;
   logic rst_n = 1'b0;
   logic speed = 1'b0;
-  logic hi, lo;
-  logic s_trk, s_rst2, s_smp2, s_fb4, s_c3l, s_c3s, s_rst1, s_smp1, s_fbc1, s_fbc2;
-  logic s_c1a_up, s_c1a_dn, s_c1b_up, s_c1b_dn, s_c2a_up, s_c2a_dn, s_c2b_up, s_c2b_dn;
-  logic s_phi_a, s_phi_b, s_latch, s_init, s_slow, track, valid, ovr;
+  logic track, valid, ovr;
   logic [9:0] dout;
 
   real vin = 0.0;
@@ -26,21 +23,9 @@ module midca_model_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  midca_seq sequencer (
-    .clk, .rst_n, .speed, .hi, .lo,
-    .trk(s_trk), .rst2(s_rst2), .smp2(s_smp2), .fb4(s_fb4), .c3l(s_c3l), .c3s(s_c3s),
-    .rst1(s_rst1), .smp1(s_smp1), .fbc1(s_fbc1), .fbc2(s_fbc2),
-    .c1a_up(s_c1a_up), .c1a_dn(s_c1a_dn), .c1b_up(s_c1b_up), .c1b_dn(s_c1b_dn),
-    .c2a_up(s_c2a_up), .c2a_dn(s_c2a_dn), .c2b_up(s_c2b_up), .c2b_dn(s_c2b_dn),
-    .phi_a(s_phi_a), .phi_b(s_phi_b), .latch(s_latch), .init(s_init), .slow(s_slow),
-    .track, .valid, .ovr, .dout
-  );
-
-  midca_core_model core (
+  midca_model converter (
     .vdd(1.8), .vss(0.0), .vinp, .vinn, .vrefp(VCM + VREF / 2.0), .vrefn(VCM - VREF / 2.0), .vcm(VCM),
-    .s_trk, .s_rst2, .s_smp2, .s_fb4, .s_c3l, .s_c3s, .s_rst1, .s_smp1, .s_fbc1, .s_fbc2,
-    .s_c1a_up, .s_c1a_dn, .s_c1b_up, .s_c1b_dn, .s_c2a_up, .s_c2a_dn, .s_c2b_up, .s_c2b_dn,
-    .s_phi_a, .s_phi_b, .s_latch, .s_init, .s_slow, .hi, .lo
+    .clk, .rst_n, .speed, .dout, .valid, .ovr, .track
   );
 
   // CONVERSIONS
@@ -51,12 +36,12 @@ module midca_model_tb;
 
   task automatic convert(output bit strobe, output int code, output bit overrange,
                          output real input_value, output bit was_slow);
-    if (!s_trk)
-      @(posedge s_trk);
-    @(negedge s_trk);
+    if (!track)
+      @(posedge track);
+    @(negedge track);
     input_value = vin;
-    was_slow    = s_slow;
-    @(posedge s_trk);
+    was_slow    = converter.s_slow;
+    @(posedge track);
     @(negedge clk);
     strobe    = valid;
     code      = int'(dout);
@@ -88,37 +73,22 @@ module midca_model_tb;
     if (mode == "ramp" || mode == "tone") begin
       if (!$value$plusargs("count=%d", count) || count < 1)
         $fatal(1, "no +count=N");
+      period = 512.0 * HALF_PERIOD;
+      if (mode == "ramp" && (!$value$plusargs("from=%f", from) || !$value$plusargs("to=%f", to)))
+        $fatal(1, "ramp: no +from= or +to=");
+      if (mode == "tone" && (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("cycles=%d", cycles)))
+        $fatal(1, "tone: no +amplitude= or +cycles=");
+      fork
+        forever @(negedge clk)
+          vin = mode == "ramp" ? from + (to - from) * ($realtime - 1.5 * period) / (count * period)
+                               : amplitude * $sin(6.283185307179586 * cycles * $realtime / (4096.0 * period));
+      join_none
       // one discarded conversion after reset
       convert(strobe, code, overrange, input_value, was_slow);
-    end
-
-    if (mode == "ramp") begin
-      if (!$value$plusargs("from=%f", from) || !$value$plusargs("to=%f", to))
-        $fatal(1, "ramp: no +from= or +to=");
-      period = 512.0 * HALF_PERIOD;
-      fork
-        forever @(negedge clk)
-          vin = from + (to - from) * ($realtime - 1.5 * period) / (count * period);
-      join_none
       while (written < count) begin
         convert(strobe, code, overrange, input_value, was_slow);
         if (!strobe)
-          $fatal(1, "ramp: conversion %0d gave no valid code", written);
-        $fwrite(out_file, "%.9f %0d %0d %0d\n", input_value, code, overrange, was_slow);
-        written++;
-      end
-    end else if (mode == "tone") begin
-      if (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("cycles=%d", cycles))
-        $fatal(1, "tone: no +amplitude= or +cycles=");
-      period = 512.0 * HALF_PERIOD;
-      fork
-        forever @(negedge clk)
-          vin = amplitude * $sin(6.283185307179586 * cycles * $realtime / (4096.0 * period));
-      join_none
-      while (written < count) begin
-        convert(strobe, code, overrange, input_value, was_slow);
-        if (!strobe)
-          $fatal(1, "tone: conversion %0d gave no valid code", written);
+          $fatal(1, "%s: conversion %0d gave no valid code", mode, written);
         $fwrite(out_file, "%.9f %0d %0d %0d\n", input_value, code, overrange, was_slow);
         written++;
       end

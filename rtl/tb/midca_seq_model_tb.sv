@@ -16,10 +16,7 @@ module midca_seq_model_tb;
   logic clk   = 1'b0;
   logic rst_n = 1'b0;
   logic speed = 1'b0;
-  logic hi, lo;
-  logic s_trk, s_rst2, s_smp2, s_fb4, s_c3l, s_c3s, s_rst1, s_smp1, s_fbc1, s_fbc2;
-  logic s_c1a_up, s_c1a_dn, s_c1b_up, s_c1b_dn, s_c2a_up, s_c2a_dn, s_c2b_up, s_c2b_dn;
-  logic s_phi_a, s_phi_b, s_latch, s_init, s_slow, track, valid, ovr;
+  logic track, valid, ovr;
   logic [9:0] dout;
 
   real vin = 0.0;
@@ -29,22 +26,25 @@ module midca_seq_model_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  midca_seq sequencer (
-    .clk, .rst_n, .speed, .hi, .lo,
-    .trk(s_trk), .rst2(s_rst2), .smp2(s_smp2), .fb4(s_fb4), .c3l(s_c3l), .c3s(s_c3s),
-    .rst1(s_rst1), .smp1(s_smp1), .fbc1(s_fbc1), .fbc2(s_fbc2),
-    .c1a_up(s_c1a_up), .c1a_dn(s_c1a_dn), .c1b_up(s_c1b_up), .c1b_dn(s_c1b_dn),
-    .c2a_up(s_c2a_up), .c2a_dn(s_c2a_dn), .c2b_up(s_c2b_up), .c2b_dn(s_c2b_dn),
-    .phi_a(s_phi_a), .phi_b(s_phi_b), .latch(s_latch), .init(s_init), .slow(s_slow),
-    .track, .valid, .ovr, .dout
+  midca_model converter (
+    .vdd(1.8), .vss(0.0), .vinp, .vinn, .vrefp(VCM + VREF / 2.0), .vrefn(VCM - VREF / 2.0), .vcm(VCM),
+    .clk, .rst_n, .speed, .dout, .valid, .ovr, .track
   );
 
-  midca_core_model core (
-    .vdd(1.8), .vss(0.0), .vinp, .vinn, .vrefp(VCM + VREF / 2.0), .vrefn(VCM - VREF / 2.0), .vcm(VCM),
-    .s_trk, .s_rst2, .s_smp2, .s_fb4, .s_c3l, .s_c3s, .s_rst1, .s_smp1, .s_fbc1, .s_fbc2,
-    .s_c1a_up, .s_c1a_dn, .s_c1b_up, .s_c1b_dn, .s_c2a_up, .s_c2a_dn, .s_c2b_up, .s_c2b_dn,
-    .s_phi_a, .s_phi_b, .s_latch, .s_init, .s_slow, .hi, .lo
-  );
+  // switch controls and comparator outputs inside the model
+  logic hi, lo;
+  logic s_trk, s_rst2, s_smp2, s_fb4, s_c3l, s_c3s, s_rst1, s_smp1, s_fbc1, s_fbc2;
+  logic s_c1a_up, s_c1a_dn, s_c1b_up, s_c1b_dn, s_c2a_up, s_c2a_dn, s_c2b_up, s_c2b_dn;
+  logic s_phi_a, s_phi_b, s_latch, s_init, s_slow;
+  assign {hi, lo} = {converter.hi, converter.lo};
+  assign {s_trk, s_rst2, s_smp2, s_fb4, s_c3l, s_c3s, s_rst1, s_smp1, s_fbc1, s_fbc2}
+       = {converter.s_trk, converter.s_rst2, converter.s_smp2, converter.s_fb4, converter.s_c3l,
+          converter.s_c3s, converter.s_rst1, converter.s_smp1, converter.s_fbc1, converter.s_fbc2};
+  assign {s_c1a_up, s_c1a_dn, s_c1b_up, s_c1b_dn, s_c2a_up, s_c2a_dn, s_c2b_up, s_c2b_dn}
+       = {converter.s_c1a_up, converter.s_c1a_dn, converter.s_c1b_up, converter.s_c1b_dn,
+          converter.s_c2a_up, converter.s_c2a_dn, converter.s_c2b_up, converter.s_c2b_dn};
+  assign {s_phi_a, s_phi_b, s_latch, s_init, s_slow}
+       = {converter.s_phi_a, converter.s_phi_b, converter.s_latch, converter.s_init, converter.s_slow};
 
   logic [37:0] observed;
   assign observed = {hi, lo, dout, ovr, valid, track, s_slow, s_init, s_latch, s_phi_b, s_phi_a,
@@ -95,14 +95,14 @@ module midca_seq_model_tb;
   // 7 clk of p2 at 100 kS/s and 31 clk at 25 kS/s.
   function automatic real error_bound();
     real shift, cycle, lag;
-    shift = larger(magnitude(core.threshold_hi - VREF / 4.0), magnitude(core.threshold_lo + VREF / 4.0));
-    lag   = larger($exp(-14.0 * HALF_PERIOD / core.tau_fast), $exp(-62.0 * HALF_PERIOD / core.tau_slow));
+    shift = larger(magnitude(converter.core.threshold_hi - VREF / 4.0), magnitude(converter.core.threshold_lo + VREF / 4.0));
+    lag   = larger($exp(-14.0 * HALF_PERIOD / converter.core.tau_fast), $exp(-62.0 * HALF_PERIOD / converter.core.tau_slow));
     cycle = 0.0;
     for (int d = 0; d < 3; d++)
-      cycle = larger(cycle, VREF * magnitude(1.0 - core.gain[d] / 2.0) + magnitude(core.offset[d]) / 2.0);
-    cycle += magnitude(core.cubic) * VREF * VREF * VREF / 2.0 + VREF * lag;
+      cycle = larger(cycle, VREF * magnitude(1.0 - converter.core.gain[d] / 2.0) + magnitude(converter.core.offset[d]) / 2.0);
+    cycle += magnitude(converter.core.cubic) * VREF * VREF * VREF / 2.0 + VREF * lag;
     return 0.5 + 2.0 * shift / VREF
-           + (2.0 * cycle + magnitude(core.track_gain - 1.0) * VREF + magnitude(core.track_offset)) / RAW_STEP
+           + (2.0 * cycle + magnitude(converter.core.track_gain - 1.0) * VREF + magnitude(converter.core.track_offset)) / RAW_STEP
            + 1.0e-6;
   endfunction
 
