@@ -1,7 +1,7 @@
 RTL_BUILD   := build/rtl
 RTL_SOURCES := rtl/midca_seq.sv
 RTL_BENCHES := midca_seq_tb midca_seq_reset_tb midca_seq_model_tb
-IVERILOG    := iverilog -g2012 -Wall -Wno-timescale
+IVERILOG    := iverilog -g2012 -Wall -Wno-timescale -I rtl/tb
 MODEL_SOURCES := rtl/tb/midca_model_tb.sv rtl/midca_model.sv rtl/midca_core_model.sv $(RTL_SOURCES)
 
 # parameter sets of the core model, one run of midca_seq_model_tb each
@@ -27,9 +27,9 @@ $(RTL_BUILD)/midca_seq_cosim.vvp: rtl/midca_seq_cosim.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s midca_seq_cosim -o $@ $^
 
-$(RTL_BUILD)/%_tb.vvp: rtl/tb/%_tb.sv $(RTL_SOURCES)
+$(RTL_BUILD)/%_tb.vvp: rtl/tb/%_tb.sv rtl/tb/check.svh $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -s $*_tb -o $@ $^
+	$(IVERILOG) -s $*_tb -o $@ $(filter-out %.svh,$^)
 
 $(RTL_BUILD)/midca_seq_model_tb.vvp: rtl/midca_model.sv rtl/midca_core_model.sv
 

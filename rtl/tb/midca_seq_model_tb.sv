@@ -53,17 +53,7 @@ module midca_seq_model_tb;
 
   // RESULTS
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %.1f ns: %s", $realtime, what);
-    end
-  endtask
+`include "check.svh"
 
   task automatic finish;
     $display("%0d passed, %0d failed", passed, failed);

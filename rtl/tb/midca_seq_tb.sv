@@ -50,17 +50,7 @@ module midca_seq_tb;
 
   // RESULTS
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
+`include "check.svh"
 
   // ANALOG MODEL
 
