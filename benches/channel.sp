@@ -27,7 +27,9 @@ xcore vdd 0 vinp vinn vrefp vrefn vcm
 + s_c1a_up s_c1a_dn s_c1b_up s_c1b_dn s_c2a_up s_c2a_dn s_c2b_up s_c2b_dn
 + s_phi_a s_phi_b s_latch s_init s_slow hi lo core
 
-.options reltol=1e-4 method=gear
+* KLU takes the same time points as the default solver in less time. acct
+* prints the time points and iterations in the log.
+.options reltol=1e-4 method=gear klu acct
 .tran 0.2n 8.2u 0 10n
 
 * held input at the end of p1, when amp1's sample is taken

@@ -31,12 +31,17 @@ xcore vdd 0 vinp vinn vrefp vrefn vcm
 + s_c1a_up s_c1a_dn s_c1b_up s_c1b_dn s_c2a_up s_c2a_dn s_c2b_up s_c2b_dn
 + s_phi_a s_phi_b s_latch s_init s_slow hi lo core
 
-.options reltol=1e-4 method=gear
+* KLU takes the same time points as the default solver, and 15 to 30% less
+* time. The tolerance and the 10 ns limit stay, because trtol=20, a 50 ns
+* limit and the trapezoidal method each moved a gain error by more than
+* 0.001 percentage points.
+.options reltol=1e-4 method=gear klu
 .tran 0.2n 13.8u 0 10n
 
 .control
 save v(vinp) v(vinn) v(xcore.res_p) v(xcore.res_n) v(xcore.v1_p) v(xcore.v1_n) v(xcore.trk) v(xcore.smp1) v(xcore.fbc2) v(xcore.c1a_dn) v(xcore.c1b_up)
 run
+rusage totiter traniter tranpoints accept rejected trantime
 wrdata stage.dat v(vinp)-v(vinn) v(xcore.res_p)-v(xcore.res_n) v(xcore.v1_p)-v(xcore.v1_n) v(xcore.trk) v(xcore.smp1) v(xcore.fbc2) v(xcore.c1a_dn) v(xcore.c1b_up)
 .endc
 .end
