@@ -22,7 +22,7 @@ xcore vdd 0 vinp vinn vrefp vrefn vcm
 + s_c1a_up s_c1a_dn s_c1b_up s_c1b_dn s_c2a_up s_c2a_dn s_c2b_up s_c2b_dn
 + s_phi_a s_phi_b s_latch s_init s_slow hi lo core
 
-* KLU takes the same time points as the default solver in a third of the time.
+* KLU takes the same time points as the default solver in less time.
 .options reltol=1e-4 method=gear klu
 .tran 0.2n 15.7u 0 10n
 

@@ -35,8 +35,12 @@ switch cells, the sampler, the switch driver and the two stages built from
 them (mdac and avg) are also drawn in Magic by the scripts in `layout/`.
 The analog core `core` and the top level `midca` are SPICE in `spice/`.
 The sequencer is in `rtl/` and runs in ngspice's d_cosim (Icarus) in the
-transistor benches. The cells, their ports and the phase timing are
-described in `doc/design.md`.
+transistor benches. `rtl/midca_model.sv` is the macro for the chip's own
+simulations: the same sequencer around a real-number model of the core
+(`rtl/midca_core_model.sv`), whose parameters the model bench measures at
+each corner. The cells, their ports, the phase timing, the model and the
+noise estimate are described in `doc/design.md`, and `doc/datasheet.md` is
+the datasheet.
 
 ## Results
 
