@@ -142,19 +142,17 @@ make check      # tests, then signoff run on every configuration in signoff/
 ```
 
 Both need `signoff`, the project's sign-off tool, which is installed on the
-machine. `make convert` runs `signoff sim signoff/midca.toml adc --corner tt`,
-which took 21 minutes at tt on the machine above while the other two
-corners ran beside it. It prints the six codes on
-the line that starts with `adc tt:` (`code1` to `code6` beside `ideal1` to
-`ideal6`), and leaves the run's deck, log and waveforms under
-`build/signoff/midca.sim.adc/`. `make check` took 65 minutes on that machine
-in the clean-clone run of commit e0a8585, against the 30 minutes that CI
-aims at. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item is on the open list in `signoff/pending`, which
-`make check` prints. The other tools (ngspice, xschem, Magic, Netgen, KLayout,
-Icarus, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and the
-SKY130 PDK under `$PDK_ROOT`) come with the machine, and `.ci/run` installs
-pytest.
+machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item is on the open list in `signoff/pending`,
+which `make check` prints. `make convert` runs `signoff sim
+signoff/midca.toml adc --corner tt`. It prints the six codes on the line
+that starts with `adc tt:` (`code1` to `code6` beside `ideal1` to `ideal6`)
+and leaves the run's deck, log and waveforms under
+`build/signoff/midca.sim.adc/`. The other tools (ngspice, xschem, Magic,
+Netgen, KLayout, Icarus, Verilator, Yosys, OpenROAD with its flow scripts
+under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`) come with the
+machine. `.ci/run` installs pytest and NumPy, and GNU time where it is
+missing.
 
 Other targets:
 
@@ -162,5 +160,7 @@ Other targets:
 |---|---|
 | `make layout` | draws every cell in `layout/` with Magic into `build/layout/` |
 | `make plots` | redraws the layout pictures in `doc/` |
+| `make datasheet-plots` | redraws the datasheet's curves in `doc/` from the run folders of the last `signoff run` of `signoff/midca.toml` (needs matplotlib) |
+| `make model` | builds the model's Verilator testbench, which the model and agreement benches run |
 | `make flow` | runs the stock OpenROAD flow of the sequencer into `build/flow/` and prints its violations, slacks and logic current |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (`crossings/midca_crossings.toml`, not run by CI); `doc/crossings.md` records the results |

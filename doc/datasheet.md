@@ -75,7 +75,23 @@ in each sampling configuration (MIDCA design notes, Noise estimate). Each is
 the rms differential voltage that the opening switch freezes, and the last
 rows are referred to the input.
 
-NOISE_TABLE
+| event | tt (uV) | ss_cold (uV) | ff_hot (uV) |
+|---|---|---|---|
+| track, across C4 | 164 | 117 | 201 |
+| p1, across C1 and C2, each cycle | 287 | 244 | 335 |
+| p2, amp2's summing node at its output, each cycle | 267 | 177 | 331 |
+| p3, across C3, each cycle | 246 | 156 | 305 |
+| input-referred, track | 164 | 117 | 201 |
+| input-referred, ten cycles | 372 | 303 | 441 |
+| input-referred, one conversion (`noise_uv`) | 406 | 325 | 484 |
+| quantisation, LSB / sqrt(12) | 338 | 338 | 338 |
+| SNDR from noise and quantisation alone (dB) | 57.09 | 58.13 | 56.13 |
+
+In its cycle's residue the p1 error counts twice, the p2 error once and
+C3's error half, and the residue of cycle k is divided by 2^k on its way to
+the input. The SNDR of the model
+bench lies within 0.06 dB of the last row, so distortion adds little. These
+figures are from the model bench at each corner on commit 64d7312.
 
 ## Curves
 
