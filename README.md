@@ -45,20 +45,24 @@ the datasheet.
 ## Results
 
 All figures below come from one `.ci/run` (`make check`, that is `signoff
-run` on every configuration in `signoff/`) of commit e0a8585 in a clean
-clone with an empty HOME, which ended with SIGNOFF OPEN for `midca` (only
-the open list failing) and SIGNOFF PASS for each of the eight drawn cells.
-The commits after it change only documents and add one row to the open
-list.
+run` on every configuration in `signoff/`) of commit 9a2d1d7 in a clean
+clone with an empty HOME. It ended with SIGNOFF OPEN for `midca` (only the
+SNDR row failing, which is on the open list), SIGNOFF PASS for each of the
+eight drawn cells, and all four planted faults caught. The commits after it
+change only documents and the open list. The datasheet is
+`doc/datasheet.md`.
 
 The stage, adc, power-up and channel testbenches simulate the flat
 extraction of the drawn mdac, avg and sampler and of the 23 drawn switch
 drivers. The loop and OTA testbenches simulate the extracted OTA, CMFB and
 switch cells, and the switch testbench the extracted switch cells and
 sampler. The comparators, the reference ladder and the bias are simulated
-from their schematics, so the start-up and line rows are schematic figures. The
-wires that join the blocks at the core level are neither drawn nor
-estimated. The model rows are not built yet.
+from their schematics, so the start-up and line rows are schematic figures.
+The wires that join the blocks at the core level are neither drawn nor
+estimated. The model rows come from the real-number model with its
+parameters measured at each corner on the same netlists, and its noise is
+an estimate from `.noise`. The logic rows come from the sequencer in Icarus
+and from the stock OpenROAD flow.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -77,6 +81,16 @@ estimated. The model rows are not built yet.
 | held input moved by an overloaded channel (LSB) | `channel_change` | <= 0.5 | 0.001814 | 0.0002952 | 0.001287 |
 | first code after a supply ramp from 0 V (LSB) | `powerup` | <= 8 | 0 | 0 | 0 |
 | OTA DC gain over +/-0.6 V of output (dB) | `ota_gain` | >= 80 | 85.83 | 85.19 | 81.33 |
+| DNL from a code-density ramp, model (LSB) | `dnl` | <= 0.5 | 0.3109 | 0.311 | 0.3969 |
+| INL from a code-density ramp, model (LSB) | `inl` | <= 1 | 0.3036 | 0.3489 | 0.3621 |
+| INL, stretch, model (LSB) | `inl_half` | <= 0.5 | 0.3036 | 0.3489 | 0.3621 |
+| SNDR, -1 dBFS at 49.78 kHz, 100 kS/s, model with noise from .noise (dB) | `sndr` | >= 57 | 57.05 | 58.16 | 56.07 |
+| model against transistors, six DC codes (LSB) | `model_agreement` | <= 1 | 1 | 0 | 0 |
+| sequencer bench failures, logic | `sequencer_bench` | 0 | 0 |  |  |
+| unknown outputs after reset, logic | `sequencer_reset` | 0 | 0 |  |  |
+| routing, antenna and DRC violations, logic | `flow_violations` | 0 | 0 |  |  |
+| setup slack, slow corner, 5% derate, logic (ns) | `flow_setup_slack` | >= 0 | 1.966 |  |  |
+| hold slack, fast corner, 5% derate, logic (ns) | `flow_hold_slack` | >= 0 | 0.1505 |  |  |
 | phase margin amp1_sample, both settings (deg) | `pm_amp1_sample` | >= 55 | 76.36 to 78.18 | 79.62 to 82.83 | 71.94 to 74.04 |
 | phase margin amp1_amplify, both settings (deg) | `pm_amp1_amplify` | >= 55 | 79.81 to 80.38 | 82.63 to 83.78 | 77.37 to 78.96 |
 | phase margin amp1_cm, both settings (deg) | `pm_amp1_cm` | >= 55 | 67.14 to 78.59 | 72.23 to 84.68 | 62.13 to 73.46 |
@@ -90,11 +104,13 @@ The six codes are 25, 332, 627, 999, 173 and 813 at tt and 25, 332, 626,
 173 and 813 of the inputs -0.5705, -0.2113, +0.1337 and +0.5705 V at
 100 kS/s and -0.3971 and +0.3523 V at 25 kS/s. At ss_cold the adc bench
 found its operating point only by ngspice's transient fallback, which
-signoff notes; its codes are ideal there. The supply current is that of
-the transistor circuit. The sequencer runs in d_cosim there, so its current
-is not included. The flow bench estimates it from the routed logic (MIDCA
-design notes, Logic implementation). The
-reference ladder draws about 1.5 uA from vrefp to vrefn at tt (0.6 V over
+signoff notes; its codes are ideal there. The model gives the same six
+codes except 626 for the third input at tt. The supply current rows are
+those of the transistor circuit, in which the sequencer runs in d_cosim.
+The flow bench estimates the logic's current at 67.1 uA from the routed
+sequencer at 25.6 MHz (MIDCA design notes, Logic implementation), an
+estimate, so the macro draws about 0.49 mA at 100 kS/s and 0.18 mA at
+25 kS/s at tt. The reference ladder draws about 1.5 uA from vrefp to vrefn at tt (0.6 V over
 eight 48.5 kohm segments, computed, not simulated), which is the
 reference input current apart from the charge that the switched capacitors
 take at the phase edges.
@@ -131,6 +147,14 @@ machine of 8 AMD EPYC cores at 2.0 GHz (wall-clock time of `signoff sim
 corner, which it misses on that machine (see the design failures). Its clk
 is a tanh of a sine with 0.7 ns edges, which has no breakpoints, the deck
 uses KLU and keeps ngspice's default trtol of 7 beside the digital bridges.
+
+`make check` took 90 minutes (5417 s) in the clean-clone run of commit
+9a2d1d7 on the same machine, against the 30 minutes that CI aims at. Other
+simulations ran beside it: three whole-converter runs from another working
+copy for most of it, and a second `signoff run` at the
+lowest priority for its last 40. The `midca` configuration alone took
+73 minutes. The adc and agreement benches took 42 to 44 minutes a corner
+there, and they set the length of the run.
 
 ## Use
 
