@@ -410,3 +410,17 @@ their noise reaches the output directly at the frequencies where the loop
 gain has run out. The next step is a lower transconductance in those sinks
 (longer channels or source degeneration) with the OTA and both stages drawn
 again, which was not tried.
+
+## CI time
+
+The clean-clone `.ci/run` of commit 9a2d1d7 took 90 minutes (5417 s)
+against the 30 minutes that CI aims at. The `midca` configuration took 73
+of them. Its longest runs are the whole-converter deck, which the adc bench
+runs at three corners and the agreement bench runs again beside the
+model's characterisation, 42 to 44 minutes a corner there. Three other
+whole-converter runs from another working copy shared the 8 cores for most
+of the run, so the figure is pessimistic. Even alone on the machine, one
+agreement run takes about 30 minutes (the characterisation and the 21 to
+24 minutes of the whole-converter deck), so the aim is out of reach until
+that deck is faster. KLU in the stage and channel decks (the same time
+points in 15 to 30% less time at tt) is in the run.
