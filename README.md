@@ -156,6 +156,13 @@ lowest priority for its last 40. The `midca` configuration alone took
 73 minutes. The adc and agreement benches took 42 to 44 minutes a corner
 there, and they set the length of the run.
 
+`signoff run signoff/midca.toml --release` was run on a second clean clone
+of commit 9a2d1d7 (after `make all`). Its spec check failed with 27 of 28
+items passed, the SNDR row at ff_hot, because a release allows no open row;
+its faults were still running when these notes were written. `--release` on
+`signoff/clkdrv.toml` gave SIGNOFF PASS. No release can be cut while the
+SNDR row stays open.
+
 ## Use
 
 Two commands set up and check everything on a fresh machine:

@@ -424,3 +424,12 @@ agreement run takes about 30 minutes (the characterisation and the 21 to
 24 minutes of the whole-converter deck), so the aim is out of reach until
 that deck is faster. KLU in the stage and channel decks (the same time
 points in 15 to 30% less time at tt) is in the run.
+
+A clock driven straight into the sequencer as a digital source (d_source at
+25.6 MHz into d_cosim, 200 ns step limit) gave the same six codes at tt in
+half the time (11.5 against 23.9 minutes, 35,159 against 52,227 time
+points, `signoff sim` on a copy of commit ef83847). Icarus's d_cosim shim
+then reported 57 time reversals, because ngspice rejects time points that
+the logic has already passed, and any ngspice error voids the run. With an
+8 ns limit the errors went away and so did the saving, so it was not kept.
+
