@@ -158,9 +158,9 @@ there, and they set the length of the run.
 
 `signoff run signoff/midca.toml --release` was run on a second clean clone
 of commit 9a2d1d7 (after `make all`). Its spec check failed with 27 of 28
-items passed, the SNDR row at ff_hot, because a release allows no open row;
-its faults were still running when these notes were written. `--release` on
-`signoff/clkdrv.toml` gave SIGNOFF PASS. No release can be cut while the
+items passed, the SNDR row at ff_hot, because a release allows no open row.
+Its three faults were caught, and it ended SIGNOFF FAIL (exit 1 after 4894
+s). `--release` on `signoff/clkdrv.toml` gave SIGNOFF PASS. No release can be cut while the
 SNDR row stays open.
 
 ## Use
