@@ -16,10 +16,10 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from stage_figures import SETTLE_BEFORE_EDGE, forced_digit  # noqa: E402
 from waveforms import WaveformError, edges, read_wrdata, value_at  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-SETTLE_BEFORE_EDGE = 2e-9
 CYCLE_COLUMNS = ["vin", "res", "trk", "smp1", "fbc2", "c1a_dn", "c1b_up"]
 COMPARATOR_COLUMNS = ["res", "latch", "hi", "lo"]
 
@@ -127,13 +127,7 @@ def cycles(waves, vdd):
             raise WaveformError(f"the conversion that samples at {start:.4e} s has {len(samples)} samples "
                                 f"and {len(amplifies)} amplify phases")
         held = [value_at(waves["res"], time - SETTLE_BEFORE_EDGE) for time in samples]
-        digits = []
-        for time in amplifies:
-            up = value_at(waves["c1b_up"], time - 20e-9) > half
-            down = value_at(waves["c1a_dn"], time - 20e-9) > half
-            if up and down:
-                raise WaveformError(f"the cycle at {time:.4e} s drives both references")
-            digits.append(1 if up else -1 if down else 0)
+        digits = [forced_digit(waves, time, half) for time in amplifies]
         found.append((value_at(waves["vin"], start - SETTLE_BEFORE_EDGE), held, digits))
     return found
 

@@ -28,17 +28,22 @@ def trials(waves, vdd):
         hold_end, residue_end, amplify_end = after[0], after[1], amplify[0]
         if not hold_end < amplify_end < residue_end:
             raise WaveformError(f"the trial at {start:.4e} s has its edges out of order")
-        probe = amplify_end - 20e-9
-        up = value_at(waves["c1b_up"], probe) > half
-        down = value_at(waves["c1a_dn"], probe) > half
-        if up and down:
-            raise WaveformError(f"the trial at {start:.4e} s drives both references")
-        digit = 1 if up else -1 if down else 0
+        digit = forced_digit(waves, amplify_end, half)
         found.append((digit,
                       value_at(waves["res"], hold_end - SETTLE_BEFORE_EDGE),
                       value_at(waves["res"], residue_end - SETTLE_BEFORE_EDGE),
                       value_at(waves["v1"], amplify_end - SETTLE_BEFORE_EDGE)))
     return found
+
+
+def forced_digit(waves, amplify_end, half):
+    """The digit that C1's reference controls force, read 20 ns before p2 ends."""
+    probe = amplify_end - 20e-9
+    up = value_at(waves["c1b_up"], probe) > half
+    down = value_at(waves["c1a_dn"], probe) > half
+    if up and down:
+        raise WaveformError(f"the cycle that amplifies until {amplify_end:.4e} s drives both references")
+    return 1 if up else -1 if down else 0
 
 
 def slopes(found):
