@@ -192,7 +192,7 @@ Status says whether that test or run exists and passes today.
      - serious
      - A 1.25 uA pull-down on each first-stage output (x1, x2) that does not depend on the input common mode, so the local loop holds x near x_ref with the pair off. 0.25 uA still latched in hold at ss_cold.
      - power-up bench at every corner (supply ramp from 0 V, no initial conditions); a latch transient from 0, 0.4 and 0.5 V in reset and hold at ss_cold and ff_hot, both settings (design run, not in CI)
-     - met: power-up 0 LSB; the latch run recovered in all 16 cases
+     - met: power-up 0 LSB; the latch run recovered in all 16 cases, but in hold without init both stages stay at 0 V, so a reset is required after power-up
    * - O2
      - The local loop overrides the first cut's positive loop rather than removing it, so the loop at the load gates reads negative at DC, and the polarity and device types of the local amplifier were not stated.
      - moderate

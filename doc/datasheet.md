@@ -101,7 +101,9 @@ tracked for the first two phases, while `track` is high, and sampled as
   conversion, so a change in the middle of a conversion takes effect at the
   next one.
 - `rst_n` is asynchronous. In reset every switch is in its track state and
-  the OTAs' summing nodes are held at vcm.
+  the OTAs' summing nodes are held at vcm. rst_n must be held low until the
+  supply is within 1.62 to 1.98 V, and asserted again after any supply dip,
+  because the OTAs start at 0 V and only the reset state clears that.
 
 ## Reference input
 

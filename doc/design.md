@@ -143,7 +143,9 @@ the diode that biases the loads. x_ref is the gate of a replica of the
 second-stage pfet at 1/12 of its current, so the local loop sets the second
 stage at its design current. A 1.25 uA pull-down on each of x1 and x2 lets
 the local loop hold x near x_ref when the pair is off, so an OTA whose
-outputs start at 0 V in reset or in hold cannot stay there.
+outputs start at 0 V recovers while init is high. Without init, in hold,
+both stages stay at 0 V at every corner, so only a reset clears that
+state.
 
 The second stage is an LVT pfet (64/1 um, about 60 uA) with an nfet sink in
 two parts: two thirds fixed from ibias and one third on cmc at the vbcm
