@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota cmfb mdac_sw avg_sw sampler comparator refladder bias clkdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONTROLS := benches/stage_controls.inc benches/channel_controls.inc benches/avg_inputs.inc
+CONTROLS := benches/stage_controls.inc benches/channel_controls.inc benches/model_controls.inc benches/avg_inputs.inc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -42,11 +42,15 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-benches/stage_controls.inc: scripts/stage_controls.py
+# the comparator strobe follows the sequencer's own
+benches/stage_controls.inc: scripts/stage_controls.py rtl/midca_seq.sv
 	python3 $< > $@
 
-benches/channel_controls.inc: scripts/stage_controls.py
+benches/channel_controls.inc: scripts/stage_controls.py rtl/midca_seq.sv
 	python3 $< --digits 1,1,1 > $@
+
+benches/model_controls.inc: scripts/model_controls.py scripts/stage_controls.py rtl/midca_seq.sv
+	python3 $< > $@
 
 benches/avg_inputs.inc: scripts/avg_inputs.py scripts/stage_controls.py
 	python3 $< > $@

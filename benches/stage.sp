@@ -19,9 +19,8 @@ rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
 * CONTROLS
-* slow and latch low: full bias, comparators reset
+* full bias
 vslow s_slow 0 0
-vlatch s_latch 0 0
 * init as the sequencer drives it in reset, so the OTAs start from vcm
 vinit s_init 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
 

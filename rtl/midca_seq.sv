@@ -53,6 +53,10 @@ module midca_seq (
   localparam logic [31:0] EVEN     = 32'h5555_5555;
   localparam logic [31:0] STROBED  = P1 | 32'h8000_0000;
 
+  // clk c of the comparator strobe in a phase of 8 and of 32 clk
+  localparam logic [4:0] STROBE_FAST = 5'd7;
+  localparam logic [4:0] STROBE_SLOW = 5'd31;
+
   // A switch closed in phase p closes at c = 1 unless it was closed in p - 1.
   // It opens after c = L - 1, or after c = L - 2 if early, unless it stays
   // closed in p + 1.
@@ -180,6 +184,7 @@ module midca_seq (
 
   logic gap_next;
   logic last_next;
+  logic strobe_next;
   logic amplify_next;   // closed in p2
   logic average_next;   // closed in p3
 
@@ -188,6 +193,7 @@ module midca_seq (
   // changes on entering c = 1.
   assign gap_next  = run && count_next == 5'd0;
   assign last_next = run && count_next == (slow ? 5'd31 : 5'd7);
+  assign strobe_next = run && count_next == (slow ? STROBE_SLOW : STROBE_FAST);
 
   assign amplify_next = closed(P2, phase_next, gap_next, last_next, 1'b0);
   assign average_next = closed(P3, phase_next, gap_next, last_next, 1'b0);
@@ -239,7 +245,7 @@ module midca_seq (
 
       phi_a  <= closed(EVEN,  phase_next, gap_next, last_next, 1'b0);
       phi_b  <= closed(~EVEN, phase_next, gap_next, last_next, 1'b0);
-      latch  <= STROBED[phase_next] && last_next;
+      latch  <= STROBED[phase_next] && strobe_next;
       init   <= !run;
     end
 

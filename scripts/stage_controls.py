@@ -7,7 +7,9 @@ the sequencer: a 1-clk gap opens every phase, and early switches open one clk
 before the others.
 """
 import argparse
+import re
 import sys
+from pathlib import Path
 
 CLK = 1 / 25.6e6
 PHASE_CLK = 8
@@ -31,6 +33,11 @@ CONTROLS = {
     "fbc2": ({"p2"}, False),
     "fbc1": ({"p3"}, False),
 }
+
+# The comparators latch for one clk of every p1, at the clk where the
+# sequencer strobes them, because their kick-back moves the residue.
+STROBED = {"p1", "q1"}
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "midca_seq.sv"
 
 # digit: which reference control each C half takes
 HALVES = {1: ("up", "up"), 0: ("up", "dn"), -1: ("dn", "dn")}
@@ -84,8 +91,21 @@ def waveforms(digits, lead_phases):
     return schedule(phases), len(phases)
 
 
-def schedule(phases):
+def strobe_clk(source):
+    """The clk c of the comparator strobe in a phase of PHASE_CLK, from the sequencer's source text."""
+    found = re.findall(r"localparam\s+logic\s*\[4:0\]\s*STROBE_FAST\s*=\s*5'd(\d+)\s*;", source)
+    if len(found) != 1:
+        raise ValueError(f"the sequencer has {len(found)} STROBE_FAST definitions, expected 1")
+    clk = int(found[0])
+    if not 1 <= clk < PHASE_CLK:
+        raise ValueError(f"STROBE_FAST = {clk} lies outside clk 1 to {PHASE_CLK - 1} of a phase")
+    return clk
+
+
+def schedule(phases, strobe=None):
     """PWL sources of every control for a list of (phase label, digit of its cycle)."""
+    if strobe is None:
+        strobe = strobe_clk(SEQUENCER.read_text())
     names = list(CONTROLS) + list(reference_phases(0))
     count = len(phases)
 
@@ -100,6 +120,11 @@ def schedule(phases):
             return label, digit is not None and label in reference_phases(digit)[name]
 
         lines.append(pwl(name, intervals(closed, early, 0, count)))
+
+    # comparator strobe, one clk in every p1
+    spans = [(index * PHASE_CLK + strobe, index * PHASE_CLK + strobe + 1)
+             for index, (label, _) in enumerate(phases) if label in STROBED]
+    lines.append(pwl("latch", spans))
 
     # CMFB clocks alternate phase by phase
     for name, parity in (("phi_a", 0), ("phi_b", 1)):
