@@ -53,9 +53,11 @@ module midca_seq (
   localparam logic [31:0] EVEN     = 32'h5555_5555;
   localparam logic [31:0] STROBED  = P1 | 32'h8000_0000;
 
-  // clk c of the comparator strobe in a phase of 8 and of 32 clk
-  localparam logic [4:0] STROBE_FAST = 5'd7;
-  localparam logic [4:0] STROBE_SLOW = 5'd31;
+  // The comparators are strobed at c = L/2. Their kick-back moves the
+  // residue, so both strobe edges must come well before rst1 opens at the
+  // end of c = L - 2, where amp1 takes its sample of the residue.
+  localparam logic [4:0] STROBE_FAST = 5'd4;    // L = 8
+  localparam logic [4:0] STROBE_SLOW = 5'd16;   // L = 32
 
   // A switch closed in phase p closes at c = 1 unless it was closed in p - 1.
   // It opens after c = L - 1, or after c = L - 2 if early, unless it stays
@@ -141,7 +143,8 @@ module midca_seq (
 
   assign digit = hi ? 2'sd1 : !lo ? -2'sd1 : 2'sd0;
 
-  // latch is high for the last clk of each strobe, so it enables the capture.
+  // latch is high for one clk, so it enables the capture at the edge that
+  // ends the strobe.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       half_a_up <= 1'b0;

@@ -167,7 +167,7 @@ module midca_seq_tb;
     state[15] = switch_state(8, p, c, length) && digit == -1;
     state[16] = switch_state(8, p, c, length) && digit == 1;    // c2b_up
     state[17] = switch_state(8, p, c, length) && digit != 1;
-    state[20] = (p % 3 == 2 || p == 31) && c == length - 1;     // latch
+    state[20] = (p % 3 == 2 || p == 31) && c == length / 2;     // latch
     state[21] = 1'b0;                                            // init
     state[22] = model_slow;
     state[23] = state[0];                                        // track

@@ -85,7 +85,7 @@ and 1 track the input.
 | c2a_up, c2a_dn, c2b_up, c2b_dn | every p3, by digit | no | C2 halves to the reference |
 | phi_a | even phases | no | CMFB refresh caps on vcm and vbcm |
 | phi_b | odd phases | no | CMFB refresh caps across the sense caps |
-| latch | c = L - 1 of every p1, and of phase 31 | no | comparator strobe |
+| latch | c = L/2 of every p1, and of phase 31 | no | comparator strobe |
 | init | while in reset | no | summing nodes to vcm, cmc to vbcm |
 
 C1 and C2 are each split into halves a and b on both sides. A control `up`
@@ -101,6 +101,14 @@ puts the half's positive side on vrefp and its negative side on vrefn, and
 The digit is +1 when `hi` is set, -1 when `lo` is clear, and 0 otherwise. It
 is registered at the end of the strobe and drives the reference controls of
 the following p2 (C1) and p3 (C2).
+
+The comparators are strobed in the middle of the phase because their
+kick-back moves the residue on both edges of latch. Amp1 takes its sample
+of the residue when rst1 opens at the end of c = L - 2, and a move held
+there is shared by C1 and C2, so the averaging cannot remove it. With the
+strobe at c = L/2, latch rises 3 clk and falls 2 clk (78 ns) before that
+instant at 100 kS/s, 15 and 14 clk before it at 25 kS/s, and the residue
+has settled for 3 clk after smp1 loads it at c = 1 before the decision.
 
 ## Reference input
 

@@ -446,3 +446,39 @@ then reported 57 time reversals, because ngspice rejects time points that
 the logic has already passed, and any ngspice error voids the run. With an
 8 ns limit the errors went away and so did the saving, so it was not kept.
 
+
+## Comparator strobe on amp1's sampling edge
+
+The sequencer strobed the comparators in the last clk of every p1, so latch
+rose on the clk edge that opens rst1, where amp1 takes its sample of the
+residue. The stage, channel and model-cycle testbenches held latch low, so
+no bench that measured the stage gain saw the comparators at work. With the
+stage testbench strobing as the sequencer did (commit aed6225, `signoff
+sim` of the stage bench at tt), the averaged gain error read 0.122% at tt,
+with the d = 0 slope at 2.0024, and 0.055 to 0.140% over the 20 mismatch
+samples, 13 of them above 0.1%. The kick-back of both comparators moves
+amp2's output in that instant, and the part of the move that C1 and C2 hold
+alike is an error common to both of amp1's phases, which the averaging
+cannot remove.
+
+The strobe clk was moved earlier in the same testbench at tt (design runs
+on copies of that commit):
+
+| latch high in clk | gain error (%) | slopes of the +1 and -1 digits |
+|---|---|---|
+| c = 7 (as built) | 0.122 | 1.9994, 1.9995 |
+| c = 6 | 0.023 | 1.9995, 1.9995 |
+| c = 5 | 0.0067 | 1.9999, 1.9999 |
+| c = 4 | 0.0197 | 1.9996, 1.9996 |
+| latch held low | 0.019 | 1.9996, 1.9996 |
+
+At c = 5 latch falls one clk before the sample, and the +1 and -1 slopes
+still differ from those with latch held low, so the falling edge still
+moves the sample. The smaller figure there is not a margin to rely on. At
+c = 4 every slope reads as with latch held low. The strobe is now at
+c = L/2 (c = 4 at 100 kS/s and c = 16 at 25 kS/s), which keeps both edges at
+least two clk ahead of the sample and scales with the bias setting. In design runs with
+these controls the stage testbench reads 0.0197% at tt, 0.0371% at
+ss_cold, 0.0032% at ff_hot, 0.0096 to 0.0414% over the 20 samples and
+0.167% at the ff / 1.62 V / 85 C crossing. The `strobe_on_sample` fault
+puts the strobe back in the last clk.
