@@ -11,7 +11,10 @@ architecture again, and its plan (a local first-stage common-mode loop on a
 replica, a long single tail, cmc on part of the output sinks) was reviewed
 by a reviewer who had only the specification and that plan, which gave O1
 to O12. The reviewer built a rough transistor model of the plan, so its
-figures show mechanisms rather than the final design. Each row names the
+figures show mechanisms rather than the final design. S1 is the comparator
+strobe on amp1's sampling edge, and moving the strobe to the middle of the
+phase was reviewed the same way, which gave S2 to S8 from small ngspice
+runs of the reviewer's own comparator and a linear model of amp2. Each row names the
 failing case, its severity, the fix, and the test or run that covers it.
 Status says whether that test or run exists and passes today.
 
@@ -33,7 +36,7 @@ Status says whether that test or run exists and passes today.
        before its left-plate switch (``c3l``), so the injection is a
        constant offset.
      - stage bench, every corner and the 20-sample mismatch run
-     - met: 0.019, 0.039 and 0.0037% at tt, ss_cold and ff_hot, 0.010 to 0.041% over 20 mismatch samples (clean-clone CI run of commit e0a8585, drawn core)
+     - met: 0.0197, 0.0371 and 0.0032% at tt, ss_cold and ff_hot, 0.0096 to 0.0414% over 20 mismatch samples, comparators strobed (clean-clone CI run of commit 48e5031, drawn core)
    * - R2
      - A standard transmission gate at 0.9 V, ss_cold and 1.62 V is about
        65 kohm, which puts a pole inside the reset loop and starves the
@@ -61,9 +64,9 @@ Status says whether that test or run exists and passes today.
        THD budgeted at -68 dBc, tone at -1 dBFS.
      - model bench at every corner, noise from .noise of the drawn stages
        in each sampling configuration; noise budget table in the datasheet
-     - missed at ff_hot: 57.05, 58.16 and 56.07 dB at tt, ss_cold and
-       ff_hot with 406, 325 and 484 uV of noise (model bench, commit
-       64d7312); the OTAs' sampled noise, not Cc or kT/C, sets it (three
+     - missed at ff_hot: 57.06, 58.15 and 56.08 dB at tt, ss_cold and
+       ff_hot with 406, 325 and 484 uV of noise (clean-clone CI run of
+       commit 48e5031); the OTAs' sampled noise, not Cc or kT/C, sets it (three
        attempts in the design failures)
    * - R5
      - round(raw/4) leaves ties open, and the end inputs of +/-0.57 V land
@@ -95,8 +98,8 @@ Status says whether that test or run exists and passes today.
      - minor
      - Logic budgeted at 80 uA from the flow's power report.
      - flow bench
-     - met: 67.1 uA at tt from the flow's power report on the routed
-       sequencer (commit 64d7312), an estimate
+     - met: 68.6 uA at tt from the flow's power report on the routed
+       sequencer (clean-clone CI run of commit 48e5031), an estimate
    * - D1
      - A bias that never starts carries only leakage, which is constant at
        the end of the hold, so t_start_us reads 0 and passes.
@@ -259,3 +262,51 @@ Status says whether that test or run exists and passes today.
      - Fixed with O3.
      - loop bench, both settings
      - met: every common-mode loop in phase at DC with one crossing
+   * - S1
+     - latch rose as rst1 opened, so comparator kick-back moved amp1's sample: 0.122% at tt.
+     - serious
+     - Strobe at c = L/2.
+     - stage bench, every corner and 20 samples; fault strobe_on_sample
+     - met: 0.0197% at tt, 0.0096 to 0.0414% over 20 samples
+   * - S2
+     - The stage reads 0.168% at ff, 1.62 V and 85 C with latch held low, which no strobe timing mends.
+     - serious
+     - No change here. The error comes from the low gate drive of the transmission gates near 0.9 V at that crossing (crossings notes).
+     - stage bench at the crossings (make crossings)
+     - open: 0.167% at ff_lv_hot (stage bench at the crossings, commit 48e5031)
+   * - S3
+     - A preamplifier pair taken as (res_p, res_n) sits 150 mV off balance at the trip point and gives a few mV at quarter bias, so hi failed to set in 2 of 6 seeds at ss.
+     - serious
+     - None needed. The plan described the pairs wrongly: each pair takes one input and one tap (inp with thp, thn with inn), so both are balanced at the trip point.
+     - adc bench, two inputs at 25 kS/s at every corner
+     - met: codes 173 and 813 at 25 kS/s, ideal at every corner (CI of 48e5031)
+   * - S4
+     - A speed change inside a p1 could end it with no strobe or with two.
+     - moderate
+     - None needed. slow is loaded only at c = 0 of phase 0, so L holds for a whole conversion.
+     - seq bench (speed changes, eleven strobes a conversion, no stray strobe)
+     - met: 0 failures
+   * - S5
+     - A model that sets its residue at the end of p3 reads 0 for d11 at the middle of phase 31.
+     - moderate
+     - None needed. The model sets the residue as fbc1 rises, at the start of p3.
+     - seq bench (independent digit and code reference), agree bench
+     - met: 0 seq failures, model and transistor codes equal at every corner (CI of 48e5031)
+   * - S6
+     - If d11 replaced the registered digit, C2's reference controls would change inside phase 31.
+     - minor
+     - None needed. The reference halves load only at strobes in p1, and the strobe of phase 31 changes raw alone.
+     - midca_seq_tb (every control against the phase table at every clk)
+     - met
+   * - S7
+     - The plan gave both strobe edges 3 clk before the sample, but latch falls 2 clk (78 ns) before it at 100 kS/s and 14 clk at 25 kS/s.
+     - minor
+     - Design notes corrected. The reviewer found under 0.1 uV of the kick left at the sample at every worst corner and both settings.
+     - none of its own
+     - fixed
+   * - S8
+     - Decisions of a few mV at quarter bias were not monotonic at reltol 1e-3 in the reviewer's runs, and each strobe adds time points.
+     - moderate
+     - No change. The decks that measure the stage gain force their digits and run at reltol 1e-4, and the redundancy absorbs decision errors in the adc bench.
+     - adc bench codes at every corner; stage bench run time
+     - met: ideal codes at every corner (CI of 48e5031); the strobes add 22% time points (10,694 to 13,085) to the stage bench at tt

@@ -56,7 +56,8 @@ def spectrum(folder, out):
 
 def stage_mismatch(spec, out):
     raw, averaged = [], []
-    for folder in sorted(glob.glob(str(spec / "stage" / "tt_sample_*"))):
+    folders = glob.glob(str(spec / "stage" / "tt_sample_*"))
+    for folder in sorted(folders, key=lambda name: int(name.rsplit("_", 1)[1])):
         waves = read_wrdata(Path(folder) / "stage.dat", STAGE_COLUMNS)
         per_digit = slopes(trials(waves, 1.8))
         averaged.append(max(abs(gain / 2 - 1) * 100 for gain, _ in per_digit.values()))

@@ -21,9 +21,22 @@ row keeps the limit it has in `signoff/midca.toml`.
 
 ## Results
 
-Both runs are `make crossings` on a clean worktree of the commit named,
-with the drawn cells of that commit extracted. Each figure is the one that
+The runs of bc090e7 and 9035ab6 are `make crossings` on a clean worktree
+of the commit named, and the run of 48e5031 is the stage bench alone. Each
+used the drawn cells of its commit, extracted. Each figure is the one that
 the row of `signoff/midca.toml` judges, and `slow` is the bias setting.
+
+### Commit 48e5031
+
+The comparators are strobed in the middle of each p1, and the stage
+testbench strobes them as the sequencer does. Only the stage bench was run
+at the crossings (`signoff sim crossings/midca_crossings.toml stage
+--corner C` on a copy of that commit's tree). The other rows were not
+rerun, so the table of bc090e7 still stands for them.
+
+| row | unit | ss_hv_cold | ff_lv_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| stage_gain | % | 0.06633 | 0.1673 | 0.03973 | 0.00465 |
 
 ### Commit bc090e7
 

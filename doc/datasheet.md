@@ -17,7 +17,7 @@ without trim or digital calibration.
 - Overrange flag on both sides, valid strobe, track output for the
   input multiplexer
 - Supply current 0.49 mA at 100 kS/s and 0.18 mA at 25 kS/s, typical
-  corner (transistors, with the logic's 67 uA estimated from the routed
+  corner (transistors, with the logic's 69 uA estimated from the routed
   sequencer)
 
 ## Pins
@@ -38,7 +38,7 @@ without trim or digital calibration.
 ## Electrical characteristics
 
 Unless noted, the figures come from the clean-clone `.ci/run` of commit
-9a2d1d7 (`signoff run` of `signoff/midca.toml`). The corners are tt (1.8 V,
+48e5031 (`signoff run` of `signoff/midca.toml`). The corners are tt (1.8 V,
 25 C), ss_cold (1.62 V, -40 C, high resistance and capacitance) and ff_hot
 (1.98 V, 85 C, low resistance and capacitance). "Transistors" means the
 whole converter or its stages in ngspice, with the drawn cells as extracted
@@ -52,23 +52,23 @@ sequencer runs as logic there.
 | parameter | conditions | tt | ss_cold | ff_hot | limit | from |
 |---|---|---|---|---|---|---|
 | DNL (LSB) | code-density ramp, 100 kS/s | 0.3109 | 0.311 | 0.3969 | <= 0.5 | model |
-| INL (LSB) | code-density ramp, 100 kS/s | 0.3036 | 0.3489 | 0.3621 | <= 1 | model |
-| SNDR (dB) | -1 dBFS, 49.78 kHz, 100 kS/s | 57.05 | 58.16 | 56.07 | >= 57 | model, noise from .noise |
-| DC codes from the end-point line (LSB) | six inputs, both speeds | 0.869 | 0.3781 | 0.3732 | <= 2 | transistors, drawn stages extracted |
-| DC codes from the ideal code (LSB) | six inputs, both speeds | 1 | 0 | 0 | <= 8 | transistors, drawn stages extracted |
-| offset (LSB) |  | 1.936e-05 | 2.49e-05 | 9.057e-06 |  | transistors, drawn stages extracted |
+| INL (LSB) | code-density ramp, 100 kS/s | 0.3117 | 0.3348 | 0.3621 | <= 1 | model |
+| SNDR (dB) | -1 dBFS, 49.78 kHz, 100 kS/s | 57.06 | 58.15 | 56.08 | >= 57 | model, noise from .noise |
+| DC codes from the end-point line (LSB) | six inputs, both speeds | 0.3731 | 0.3781 | 0.3732 | <= 2 | transistors, drawn stages extracted |
+| DC codes from the ideal code (LSB) | six inputs, both speeds | 0 | 0 | 0 | <= 8 | transistors, drawn stages extracted |
+| offset (LSB) |  | 2.475e-05 | 2.489e-05 | 8.998e-06 |  | transistors, drawn stages extracted |
 | gain error against the reference (%) |  | 0.03443 | 0.03265 | 0.03499 |  | transistors, drawn stages extracted |
-| model against transistors (LSB) | six DC codes | 1 | 0 | 0 | <= 1 | model and transistors |
-| averaged stage gain error (%) | each digit | 0.0187 | 0.03891 | 0.00371 | <= 0.1 | transistors, drawn stages extracted |
-| averaged stage gain error, 20 mismatch samples (%) | tt | 0.01039 to 0.04057 |  |  | <= 0.1 | transistors, drawn stages extracted |
+| model against transistors (LSB) | six DC codes | 0 | 0 | 0 | <= 1 | model and transistors |
+| averaged stage gain error (%) | each digit | 0.0197 | 0.03712 | 0.00323 | <= 0.1 | transistors, drawn stages extracted |
+| averaged stage gain error, 20 mismatch samples (%) | tt | 0.00955 to 0.04137 |  |  | <= 0.1 | transistors, drawn stages extracted |
 | bias start-up after vdd crosses 1.62 V (us) | 100 us ramp, both settings | 0 | 0 | 0 | <= 5 | transistors, bias from its schematic |
 | first code after a supply ramp from 0 V (LSB) |  | 0 | 0 | 0 | <= 8 | transistors, drawn stages extracted |
-| held input moved by an overloaded channel (LSB) | selected after track | 0.001814 | 0.0002952 | 0.001287 | <= 0.5 | transistors, drawn stages extracted |
-| supply current, analog (mA) | 100 kS/s | 0.4219 | | | | transistors, drawn stages extracted |
-| supply current, analog (mA) | 25 kS/s | 0.1155 | | | | transistors, drawn stages extracted |
-| supply current, logic (mA) | 25.6 MHz clk, both speeds | 0.0671 | | | | estimate, flow's power report on the routed sequencer |
-| supply current, total (mA) | 100 kS/s | 0.489 | | | <= 0.7 | sum of the two above |
-| supply current, total (mA) | 25 kS/s | 0.183 | | | <= 0.25 (stretch) | sum of the two above |
+| held input moved by an overloaded channel (LSB) | selected after track | 0.002042 | 0.0001972 | 0.001578 | <= 0.5 | transistors, drawn stages extracted |
+| supply current, analog (mA) | 100 kS/s | 0.4218 | | | | transistors, drawn stages extracted |
+| supply current, analog (mA) | 25 kS/s | 0.1154 | | | | transistors, drawn stages extracted |
+| supply current, logic (mA) | 25.6 MHz clk, both speeds | 0.0686 | | | | estimate, flow's power report on the routed sequencer |
+| supply current, total (mA) | 100 kS/s | 0.490 | | | <= 0.7 | sum of the two above |
+| supply current, total (mA) | 25 kS/s | 0.184 | | | <= 0.25 (stretch) | sum of the two above |
 | phase margin, amp1 sample (deg) | both settings | 76.36 to 78.18 | 79.62 to 82.83 | 71.94 to 74.04 | >= 55 | transistors, drawn cells extracted |
 | phase margin, amp1 amplify (deg) | both settings | 79.81 to 80.38 | 82.63 to 83.78 | 77.37 to 78.96 | >= 55 | transistors, drawn cells extracted |
 | phase margin, amp1 cm (deg) | both settings | 67.14 to 78.59 | 72.23 to 84.68 | 62.13 to 73.46 | >= 55 | transistors, drawn cells extracted |
@@ -80,8 +80,8 @@ SNDR misses 57 dB at ff_hot. The noise is an estimate from `.noise` (see
 Noise budget), and the three attempts to lower it are in the design
 failures. The six DC inputs are -0.5705, -0.2113, +0.1337 and +0.5705 V at
 100 kS/s and -0.3971 and +0.3523 V at 25 kS/s. Their codes are 25, 332,
-627, 999, 173 and 813 at tt and 25, 332, 626, 999, 173 and 813 at ss_cold
-and ff_hot, and the model gives 626 for the third input at tt.
+626, 999, 173 and 813 at every corner, from the transistors and from the
+model alike.
 
 ## Conversion timing
 
@@ -138,7 +138,8 @@ In its cycle's residue the p1 error counts twice, the p2 error once and
 C3's error half, and the residue of cycle k is divided by 2^k on its way to
 the input. The SNDR of the model
 bench lies within 0.06 dB of the last row, so distortion adds little. These
-figures are from the model bench at each corner on commit 64d7312.
+figures are from the model bench at each corner on commit 64d7312, and the
+run of 48e5031 gave the same sampled noise and noise_uv.
 
 ## Curves
 

@@ -269,29 +269,28 @@ figures.
 | the 23 switch controls | settled 5 ns after clk, 15 fF | first inverter of a clkdrv and up to 100 um of wire |
 | dout, valid, ovr, track | 10 ns output delay, 10 fF | registered by the chip on the next clk |
 
-The figures below are from `signoff sim signoff/midca.toml flow --corner tt`
-at commit 64d7312, whose sequencer computes the next phase and count once,
-and took about 3 minutes on two threads.
+The figures below are from the flow bench in the clean-clone CI run of
+commit 48e5031, whose sequencer strobes the comparators at c = L/2.
 
 | figure | value |
 |---|---|
-| cells (with taps, without fill) | 616, of which 64 flip-flops |
-| cell area | 4290 um2, 49% of the core |
-| die | 97.5 x 97.5 um |
+| cells (with taps, without fill) | 635, of which 64 flip-flops |
+| cell area | 4400 um2, 48% of the core |
+| die | 99.0 x 99.0 um |
 | violations (routing, antenna, DRC) | 0 |
-| worst setup slack, ss_100C_1v60 | 1.966 ns, at the latch port |
-| worst hold slack, ff_n40C_1v95 | 0.151 ns, into the run synchroniser |
-| logic supply current, tt_025C_1v80 | 67.1 uA (120.8 uW at 1.8 V) |
+| worst setup slack, ss_100C_1v60 | 2.008 ns, at the latch port |
+| worst hold slack, ff_n40C_1v95 | 0.154 ns, into the speed synchroniser |
+| logic supply current, tt_025C_1v80 | 68.6 uA (123.5 uW at 1.8 V) |
 
-Setup is bound by the 5 ns given to the switch controls. The same flow on
-the sequencer before that change (commit d3198ca) gave 2.012 ns, 0.165 ns
-and 71.8 uA.
+Setup is bound by the 5 ns given to the switch controls. The same flow at
+commit 64d7312, with the strobe in the last clk of the phase, gave
+1.966 ns, 0.151 ns and 67.1 uA.
 
 The logic current is an estimate. It comes from OpenSTA's power report on
 the routed design at 25.6 MHz, with every data input toggling in one clk
 cycle of ten and that activity carried through the registers and gates.
-The flip-flops take 57% of it, almost all on their clock pins, and the
-clock tree 37%. Five times the input activity added 38 uW in a trial run,
+At commit 64d7312 the flip-flops took 57% of it, almost all on their
+clock pins, and the clock tree 37%. Five times the input activity added 38 uW in a trial run,
 so the estimate depends little on the assumed activity. The datasheet adds
 it to the supply current of the transistor run, in which the logic runs in
 d_cosim.
@@ -325,7 +324,7 @@ netlist, on the drawn stages where they are drawn:
 
 | parameters | bench | how |
 |---|---|---|
-| g_t, o_t, G_d and o_d for each digit, c | `benches/model_cycle.sp` | two conversions of six cycles with forced digits at +/-0.51 V, four held inputs a digit; least squares on the held input and residue read as amp1 samples |
+| g_t, o_t, G_d and o_d for each digit, c | `benches/model_cycle.sp` | two conversions of six cycles with forced digits at +/-0.51 V, four held inputs a digit, the comparators strobed as the sequencer strobes them; least squares on the held input and residue read as amp1 samples |
 | t_hi, t_lo | `benches/model_comparator.sp` | the bias, the ladder and both comparators on a 30 mV ramp through each threshold, one decision every 78 ns |
 | tau at each bias setting | `benches/model_ota.sp` | tau = 1 / (2 pi beta f_u), with f_u from the OTA's open-loop gain and beta = C2 / (C1 + C2) = 0.5 |
 | n_track, n_sample, n_release, n_c3 | `benches/model_noise.sp` | `.noise` of both stages in each switch configuration (below) |
