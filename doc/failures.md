@@ -199,8 +199,8 @@ configuration with init low (amp2 holding on C4, amp1 in unity-gain reset
 sampling it), started at full supply with both stages' outputs and summing
 nodes at 0 V, left both output common modes at 0.008 to 0.032 V after 20 us
 at tt, ss_cold, ff_hot and the four crossings, and so did a start with only
-the outputs at 0 V. With init high every case recovered within 0.2 us, and the converter
-powered up with rst_n low converts at every corner. The circuit is
+the outputs at 0 V. With init high every case recovered within 0.2 us, and
+the converter powered up with rst_n low converts at every corner. The circuit is
 unchanged. The design notes and the datasheet now say that rst_n must be
 held low while the supply comes up and after any supply dip.
 
