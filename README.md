@@ -56,8 +56,8 @@ The stage, adc, power-up and channel testbenches simulate the flat
 extraction of the drawn mdac, avg and sampler and of the 23 drawn switch
 drivers. The stage, channel and model-cycle testbenches drive the core
 from generated controls that strobe the comparators at the clk where the
-sequencer strobes them. The loop and OTA testbenches simulate the extracted OTA, CMFB and
-switch cells, and the switch testbench the extracted switch cells and
+sequencer strobes them. The loop and OTA testbenches simulate the
+extracted OTA, CMFB and switch cells, and the switch testbench the extracted switch cells and
 sampler. The comparators, the reference ladder and the bias are simulated
 from their schematics, so the start-up and line rows are schematic figures.
 The wires that join the blocks at the core level are neither drawn nor
@@ -138,9 +138,9 @@ core, and with the sampler and the 23 drivers the drawn part is 0.064 mm2
 `make crossings` ran every block's shortest bench at the four crossings of
 the ranges that the locked corners leave out (`doc/crossings.md`). Two rows
 miss there and are on the open list: the stage gain error reaches 0.167%
-at ff, 1.62 V and 85 C (stage bench alone, commit 48e5031), from the low gate drive of the transmission gates
-that pass signals near 0.9 V, and the OTA gain is 78.6 dB at the same
-crossing.
+at ff, 1.62 V and 85 C (stage bench alone, commit 48e5031), from the low
+gate drive of the transmission gates that pass signals near 0.9 V, and the
+OTA gain is 78.6 dB at the same crossing (commit bc090e7).
 
 The whole-converter bench took 21.4, 24.3 and 22.1 minutes at tt, ss_cold
 and ff_hot when the three corners ran together with nothing else on a

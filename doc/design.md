@@ -290,7 +290,8 @@ The logic current is an estimate. It comes from OpenSTA's power report on
 the routed design at 25.6 MHz, with every data input toggling in one clk
 cycle of ten and that activity carried through the registers and gates.
 At commit 64d7312 the flip-flops took 57% of it, almost all on their
-clock pins, and the clock tree 37%. Five times the input activity added 38 uW in a trial run,
+clock pins, and the clock tree 37%. Five times the input activity added
+38 uW in a trial run,
 so the estimate depends little on the assumed activity. The datasheet adds
 it to the supply current of the transistor run, in which the logic runs in
 d_cosim.

@@ -200,8 +200,8 @@ sampling it), started at full supply with both stages' outputs and summing
 nodes at 0 V, left both output common modes at 0.008 to 0.032 V after 20 us
 at tt, ss_cold, ff_hot and the four crossings, and so did a start with only
 the outputs at 0 V. With init high every case recovered within 0.2 us, and
-the converter powered up with rst_n low converts at every corner. The circuit is
-unchanged. The design notes and the datasheet now say that rst_n must be
+the converter powered up with rst_n low converts at every corner. The
+circuit is unchanged. The design notes and the datasheet now say that rst_n must be
 held low while the supply comes up and after any supply dip.
 
 ## Reset switch coupling across the feedback capacitors
@@ -470,15 +470,15 @@ on copies of that commit):
 | c = 6 | 0.023 | 1.9995, 1.9995 |
 | c = 5 | 0.0067 | 1.9999, 1.9999 |
 | c = 4 | 0.0197 | 1.9996, 1.9996 |
-| latch held low | 0.019 | 1.9996, 1.9996 |
+| latch held low (commit e927629) | 0.0187 | 1.9996, 1.9996 |
 
 At c = 5 latch falls one clk before the sample, and the +1 and -1 slopes
 still differ from those with latch held low, so the falling edge still
 moves the sample. The smaller figure there is not a margin to rely on. At
 c = 4 every slope reads as with latch held low. The strobe is now at
-c = L/2 (c = 4 at 100 kS/s and c = 16 at 25 kS/s), which keeps both edges at
-least two clk ahead of the sample and scales with the bias setting. In design runs with
-these controls the stage testbench reads 0.0197% at tt, 0.0371% at
+c = L/2 (c = 4 at 100 kS/s and c = 16 at 25 kS/s), which keeps both edges
+at least two clk ahead of the sample and scales with the bias setting. In
+design runs with these controls the stage testbench reads 0.0197% at tt, 0.0371% at
 ss_cold, 0.0032% at ff_hot, 0.0096 to 0.0414% over the 20 samples and
 0.167% at the ff / 1.62 V / 85 C crossing. The `strobe_on_sample` fault
 puts the strobe back in the last clk.
